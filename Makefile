@@ -7,9 +7,9 @@ MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 CORNERS := tt ss ff
 
-.PHONY: all netlists check-netlists char test pending signoff agreement check run clean
+.PHONY: all netlists check-netlists layout char test pending signoff agreement check run clean
 
-all: logic netlists
+all: logic netlists layout
 
 include rtl/Makefile
 
@@ -22,6 +22,13 @@ cells/ortab_rchain.spice: cells/ortab_rchain.py
 check-netlists:
 	$(PYTHON) cells/ortab_rchain.py
 	git diff --exit-code -- cells/ortab_rchain.spice
+
+# The core's layout, drawn by its script with the kit's PCells
+PYTHON_EXE ?= python3
+layout: build/layout/ortab_core.gds
+
+build/layout/ortab_core.gds: layout/ortab_core.py cells/ortab_core.spice
+	$(PYTHON_EXE) layout/ortab_core.py
 
 # DTMOST characterisation at tt, ss and ff, then its extraction
 char: $(CORNERS:%=$(BUILD)/char/%/dtmost_iv.txt)

@@ -25,10 +25,17 @@ def loop_margins(path):
     return margins(frequency, tian_loop_gain(v1, i1, v2, i2))
 
 
+# the core's own loop, from benches/core_stab.sp
+CORE_LOOP = {"stab_core.txt": ("pm_deg", "gm_db", "f_cross_hz")}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    loops = LOOPS
+    if argv and argv[0] == "--core":
+        loops, argv = CORE_LOOP, argv[1:]
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    for name, figures in LOOPS.items():
+    for name, figures in loops.items():
         print(f"reading {folder / name}", file=sys.stderr)
         try:
             values = loop_margins(folder / name)

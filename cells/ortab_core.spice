@@ -65,9 +65,4 @@ xrz s2in cz vss rppd w=0.5u l=40u b=0
 * 70u x 70u MIM, about 7.3 pF: crossover near 240 kHz, below the pole at vg
 xcc cz vg cap_cmim w=70u l=70u
 
-* Wire loads, estimated
-xwvg vg vss cparasitic c=100f
-xwna na vss cparasitic c=50f
-xwnb nb vss cparasitic c=50f
-xwld2 ld2 vss cparasitic c=20f
 .ends ortab_core

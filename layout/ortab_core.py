@@ -1,0 +1,622 @@
+#!/usr/bin/env python3
+"""ORTAB core layout"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+PAD = 0.4          # metal landing pad around a 0.19 um via, 0.105 um enclosure
+CUT = 0.19
+TRACK = 0.3        # width of a routed vertical on Metal3
+PITCH = 0.8        # least centre distance of two verticals
+BUS = 0.4          # width of a channel bus on Metal4
+BUS_PITCH = 1.0
+
+PORTS = ["vdd", "vss", "vg", "s2in", "inp", "na", "nb", "ld1", "ld2", "vbn"]
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def read_devices(path):
+    """Devices of the core's netlist: name -> (model, nets, parameters in um)."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        params = {}
+        for word in words:
+            if "=" in word:
+                key, value = word.split("=")
+                scale = 1.0
+                if value.endswith("u"):
+                    value = value[:-1]
+                elif value.endswith("f"):
+                    value, scale = value[:-1], 1e-3
+                params[key] = float(value) * scale
+        nets = [word for word in words[1:] if "=" not in word]
+        found[words[0].lower()] = (nets[-1], nets[:-1], params)
+    return found
+
+
+class Core:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("ortab_core")
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.pin_index = {name: self.layout.layer(*spec) for name, spec in PIN.items()}
+        self.terminals = []      # (net, channel, x1, x2, y): an M2 landing where a vertical may start
+        self.obstacles = []      # (x1, y1, x2, y2, net) on Metal3
+        self.buses = {}          # (channel, net) -> y
+        self.landings = {}       # (channel, net) -> [x, ...]
+        self.cells = {}
+
+    # Drawing primitives
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        dbox = pya.Box(int(round(snap(x1) * 1000)), int(round(snap(y1) * 1000)),
+                       int(round(snap(x2) * 1000)), int(round(snap(y2) * 1000)))
+        self.cell.shapes(self.index[layer]).insert(dbox)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, x, y, lower, upper):
+        """Stacked vias from metal index lower to upper (1 = Metal1), with pads on each metal."""
+        for level in range(lower, upper):
+            self.square(CUTS[level - 1], x, y, CUT)
+        for level in range(lower, upper + 1):
+            self.square(METALS[level - 1], x, y, PAD)
+
+    def contact(self, x, y):
+        self.square("Cont", x, y, 0.16)
+        self.square("Metal1", x, y, PAD)
+
+    def pin(self, layer, net, x1, y1, x2, y2):
+        self.box(layer, x1, y1, x2, y2)
+        dbox = pya.Box(int(round(snap(x1) * 1000)), int(round(snap(y1) * 1000)),
+                       int(round(snap(x2) * 1000)), int(round(snap(y2) * 1000)))
+        self.cell.shapes(self.pin_index[layer]).insert(dbox)
+        centre = dbox.center()
+        self.cell.shapes(self.pin_index[layer]).insert(pya.Text(net, pya.Trans(centre)))
+
+    def pcell(self, name, params, x, y):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        cell = self.cells[key]
+        self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+        return cell
+
+    def shapes_of(self, cell, layer):
+        """Unique boxes of a PCell on one layer, in um, sorted by x."""
+        boxes = set()
+        iterator = cell.begin_shapes_rec(self.index[layer])
+        while not iterator.at_end():
+            found = iterator.shape().bbox().transformed(iterator.trans())
+            boxes.add((found.left / 1000, found.bottom / 1000, found.right / 1000, found.top / 1000))
+            iterator.next()
+        return sorted(boxes)
+
+    def terminal(self, net, channel, x1, x2, y, lower=2):
+        self.terminals.append((net, channel, x1, x2, y, lower))
+
+    def obstacle(self, x1, y1, x2, y2, net):
+        self.obstacles.append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
+
+    # Transistor rows
+
+    def mos_row(self, units, x0, y0, gap, channel):
+        """A row of transistors, activ bottoms at y0.
+
+        Each unit is a dict with kind, w (per finger), l, ng and nets s, d, g. Neighbours with the
+        same gate net share one poly bar; with the same source or drain net, one strap.
+        """
+        placed = []
+        x = x0
+        height = max(unit["w"] for unit in units)
+        for unit in units:
+            cell = self.pcell(unit["kind"], {"w": f"{unit['w'] * unit['ng']:g}u", "l": f"{unit['l']:g}u",
+                                             "ng": unit["ng"]}, x, y0)
+            columns = [box for box in self.shapes_of(cell, "Metal1") if box[3] - box[1] > 0.3]
+            centres = sorted({round((box[0] + box[2]) / 2, 3) for box in columns})
+            poly = self.shapes_of(cell, "GatPoly")
+            activ = max(self.shapes_of(cell, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+            placed.append(dict(unit, x=x, centres=[x + c for c in centres],
+                               poly=(x + min(b[0] for b in poly), x + max(b[2] for b in poly)),
+                               right=x + activ[2], h=activ[3]))
+            x = x + activ[2] + gap
+        top = y0 + height
+
+        # Gate bars: one poly comb and one contact pad for each run of equal gate nets
+        for run in self.runs(placed, "g"):
+            left = run[0]["x"] - 1.1
+            right = run[-1]["poly"][1]
+            self.box("GatPoly", left, y0 - 0.6, right, y0 - 0.18)
+            cx, cy = left + 0.33, y0 - 0.39
+            self.contact(cx, cy)
+            self.via(cx, cy, 1, 2)
+            self.box("Metal2", cx - 2.5, cy - 0.2, cx, cy + 0.2)
+            self.terminal(run[0]["g"], channel, cx - 2.5, cx, cy)
+
+        # Source straps above the row, on Metal1 and Metal2
+        strap = (top + 0.6, top + 1.0)
+        for run in self.runs(placed, "s"):
+            columns = [c for unit in run for c in unit["centres"][0::2]]
+            for unit in run:
+                for c in unit["centres"][0::2]:
+                    self.box("Metal1", c - 0.08, y0 + unit["h"] - 0.1, c + 0.08, strap[1])
+            self.box("Metal1", columns[0] - 0.2, strap[0], columns[-1] + 0.2, strap[1])
+            left, right = run[0]["x"] - gap / 2 + 0.4, run[-1]["right"] + gap / 2 - 0.4
+            self.box("Metal2", left - 0.2, strap[0], right + 0.2, strap[1])
+            for c in columns:
+                self.square("Via1", c, (strap[0] + strap[1]) / 2, CUT)
+            self.terminal(run[0]["s"], channel, left, right, (strap[0] + strap[1]) / 2)
+
+        # Drain straps across the middle of the fingers, on Metal2
+        for run in self.runs(placed, "d"):
+            middle = y0 + min(unit["h"] for unit in run) / 2
+            columns = [c for unit in run for c in unit["centres"][1::2]]
+            for c in columns:
+                self.via(c, middle, 1, 2)
+            left, right = run[0]["x"] + 0.2, run[-1]["right"] + gap / 2 - 0.3
+            self.box("Metal2", left - 0.2, middle - 0.2, right + 0.2, middle + 0.2)
+            self.terminal(run[0]["d"], channel, left, right, middle)
+        return placed, x - gap
+
+    @staticmethod
+    def runs(placed, key):
+        groups = []
+        for unit in placed:
+            if groups and groups[-1][-1][key] == unit[key] and not unit.get("alone_" + key):
+                groups[-1].append(unit)
+            else:
+                groups.append([unit])
+        return groups
+
+    # Taps and wells
+
+    def ptap_strip(self, x1, y, x2, channel=None):
+        """Substrate tie along x at height y (0.6 um of activ), tied to vss."""
+        self.pcell("ptap1", {"w": f"{snap(x2 - x1):g}u", "l": "0.6u"}, x1, y)
+        self.box("Metal1", x1 + 0.16, y + 0.1, x2 - 0.16, y + 0.5)
+        return (x1, y + 0.3, x2)
+
+    def ptap_column(self, x, y1, y2):
+        self.pcell("ptap1", {"w": "0.6u", "l": f"{snap(y2 - y1):g}u"}, x, y1)
+        self.box("Metal1", x + 0.1, y1 + 0.16, x + 0.5, y2 - 0.16)
+
+    def ntap_strip(self, x1, y, x2):
+        self.pcell("ntap1", {"w": f"{snap(x2 - x1):g}u", "l": "1u"}, x1, y)
+        self.box("Metal1", x1 + 0.08, y + 0.1, x2 - 0.08, y + 0.9)
+
+    def ntap_column(self, x, y1, y2):
+        self.pcell("ntap1", {"w": "1u", "l": f"{snap(y2 - y1):g}u"}, x, y1)
+        self.box("Metal1", x + 0.08, y1 + 0.11, x + 0.92, y2 - 0.11)
+
+    def tie_ring(self, x1, y1, x2, y2, net, channel, kind="p"):
+        """Ring of substrate (p) or well (n) ties, its Metal1 closed at the corners."""
+        if kind == "p":
+            self.ptap_strip(x1, y1, x2)
+            self.ptap_strip(x1, y2 - 0.6, x2)
+            self.ptap_column(x1, y1 + 1.2, y2 - 1.2)
+            self.ptap_column(x2 - 0.6, y1 + 1.2, y2 - 1.2)
+            self.box("Metal1", x1 + 0.1, y1 + 0.1, x1 + 0.5, y2 - 0.1)
+            self.box("Metal1", x2 - 0.5, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+            width = 0.6
+        else:
+            self.ntap_strip(x1, y1, x2)
+            self.ntap_strip(x1, y2 - 1.0, x2)
+            # Columns stop short of the strips: their buried layers keep NBL.b apart
+            self.ntap_column(x1, y1 + 3.0, y2 - 3.0)
+            self.ntap_column(x2 - 1.0, y1 + 3.0, y2 - 3.0)
+            self.box("Metal1", x1 + 0.1, y1 + 0.1, x1 + 0.9, y2 - 0.1)
+            self.box("Metal1", x2 - 0.9, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+            width = 1.0
+        # Tie the ring to its net at the middle of the top side
+        cx, cy = (x1 + x2) / 2, y2 - width / 2
+        for offset in (-3, 0, 3):
+            self.via(cx + offset, cy, 1, 2)
+        self.box("Metal2", cx - 3.2, cy - 0.2, cx + 3.2, cy + 0.2)
+        self.terminal(net, channel, cx - 3, cx + 3, cy)
+
+    # Routing
+
+    def free(self, x, y1, y2, net):
+        """True when a vertical at x from y1 to y2 keeps its distance from Metal3 of other nets."""
+        lo, hi = min(y1, y2) - PAD / 2, max(y1, y2) + PAD / 2
+        for ox1, oy1, ox2, oy2, onet in self.obstacles:
+            if onet == net and abs((ox1 + ox2) / 2 - x) < 0.01:
+                continue
+            if oy1 - 0.45 < hi and lo < oy2 + 0.45 and ox1 - 0.45 < x + PAD / 2 and x - PAD / 2 < ox2 + 0.45:
+                return False
+        return True
+
+    def route(self, order):
+        """Each terminal reaches its net's bus on Metal4 through one vertical on Metal3."""
+        for net, channel, x1, x2, y, lower in self.terminals:
+            if (channel, net) not in self.buses:
+                raise SystemExit(f"no bus for {net} in the {channel} channel")
+        for net, channel, x1, x2, y, lower in sorted(self.terminals, key=lambda t: (order.index(t[1]), t[3] - t[2], t[2])):
+            bus = self.buses[(channel, net)]
+            candidates = []
+            steps = max(1, int((x2 - x1) / 0.1))
+            for k in range(steps + 1):
+                candidates.append(x1 + (x2 - x1) * k / steps)
+            middle = (x1 + x2) / 2
+            candidates.sort(key=lambda c: abs(c - middle))
+            chosen = next((c for c in candidates if self.free(c, y, bus, net)), None)
+            if chosen is None:
+                blocking = [o for o in self.obstacles if o[4] != net and o[0] - 1 < x2 and x1 < o[2] + 1
+                            and o[1] - 1 < max(y, bus) and min(y, bus) < o[3] + 1]
+                raise SystemExit(f"no free track for {net} at y {y:.2f} between x {x1:.2f} and {x2:.2f}"
+                                 f" to {bus:.2f}: {blocking[:6]}")
+            chosen = snap(chosen)
+            self.vertical(chosen, y, bus, net, lower)
+            self.landings.setdefault((channel, net), []).append(chosen)
+
+    def vertical(self, x, y1, y2, net, lower=2):
+        """Metal3 from a landing on metal `lower` at y1 to the bus on Metal4 at y2."""
+        self.via(x, y1, lower, 3)
+        self.via(x, y2, 3, 4)
+        self.box("Metal3", x - TRACK / 2, min(y1, y2), x + TRACK / 2, max(y1, y2))
+        self.obstacle(x - PAD / 2, y1, x + PAD / 2, y2, net)
+
+    def draw_buses(self, left_edge):
+        for (channel, net), y in self.buses.items():
+            xs = self.landings.get((channel, net), [])
+            if not xs:
+                continue
+            x1 = min(xs) - PAD / 2
+            x2 = max(xs) + PAD / 2
+            if channel == "top" and net in PORTS:
+                x1 = left_edge
+                self.pin("Metal4", net, left_edge, y - BUS / 2, left_edge + 1.0, y + BUS / 2)
+            self.box("Metal4", x1, y - BUS / 2, x2, y + BUS / 2)
+
+
+def unit(kind, w, l, s, d, g, ng=1, **extra):
+    return dict(kind=kind, w=w, l=l, ng=ng, s=s, d=d, g=g, **extra)
+
+
+def split(devices, name, count):
+    """Width per finger and check of a device drawn as `count` single-finger units."""
+    model, nets, params = devices[name]
+    return params["w"] / count, params["l"]
+
+
+def build(netlist):
+    devices = read_devices(netlist)
+    core = Core()
+    margin = 14.0            # the left margin carries the verticals between the two channels
+
+    # Channels: buses on Metal4, one a net
+    # vg and its bias nets are kept apart from the first stage's nodes by vss
+    bottom_nets = ["vg", "vbp", "vcp", "vbn", "vss", "ld1", "ld2", "s2in"]
+    for k, net in enumerate(bottom_nets):
+        core.buses[("bottom", net)] = 3.0 + k * BUS_PITCH
+    top_nets = ["vg", "vbp", "vcp", "vdd", "sa", "sb", "t31", "tail", "nd2", "vbn", "vss",
+                "na", "inp", "nb", "ld1", "ld2", "s2in"]
+    top_channel = 100.0
+    for k, net in enumerate(top_nets):
+        core.buses[("top", net)] = top_channel + k * BUS_PITCH
+
+    # Link the channels along the left margin
+    for k, net in enumerate(bottom_nets):
+        x = 2.0 + k * 1.0
+        y1, y2 = core.buses[("bottom", net)], core.buses[("top", net)]
+        core.via(x, y1, 3, 4)
+        core.via(x, y2, 3, 4)
+        core.vertical(x, y2, y1, net, lower=3)
+        core.landings.setdefault(("bottom", net), []).append(x)
+        core.landings.setdefault(("top", net), []).append(x)
+
+    # Substrate tie under the bottom channel
+    core.ptap_strip(1.0, 0.5, 262)
+    core.terminal("vss", "bottom", 100, 110, 0.8, lower=1)
+
+    nmos_right = nmos_array(core, devices, margin + 4, 15.0)
+    core.ptap_strip(margin, 20.5, nmos_right + 2)
+    core.terminal("vss", "bottom", margin + 1, margin + 6, 20.8, lower=1)
+
+    pair_top = input_pair(core, devices, margin + 4, 25.0)
+    dtmost_array(core, devices, margin + 4, pair_top + 2.0)
+    pmos_right = pmos_block(core, devices, 112.0, 25.0)
+    miller(core, devices, pmos_right + 4.0, 27.0)
+    resistor_array(core, devices, margin + 4, top_channel + len(top_nets) * BUS_PITCH + 4.0)
+    return core
+
+
+def nmos_array(core, devices, x0, y0):
+    """xm3, xm4 and xm6 as equal units, xm3/xm4 in common centroid, dummies at both ends."""
+    w3, l3 = split(devices, "xm3", 2)
+    w4, l4 = split(devices, "xm4", 2)
+    w6, l6 = split(devices, "xm6", 6)
+    assert abs(w3 - w6) < 1e-6 and abs(w4 - w6) < 1e-6 and l3 == l4 == l6
+    nets = {"xm3": ("ld1", "ld1"), "xm4": ("ld2", "ld1"), "xm6": ("vg", "s2in"), "dummy": ("vss", "vss")}
+    order = ["dummy", "xm6", "xm3", "xm6", "xm4", "xm6", "xm6", "xm4", "xm6", "xm3", "xm6", "dummy"]
+    units = [unit("nmos", w6, l6, "vss", nets[name][0], nets[name][1], alone_g=True, alone_d=True) for name in order]
+    for name, drain in (("xmncp", "vcp"), ("xmnb", "vbn"), ("xmnbp", "vbp")):
+        w, l = split(devices, name, 1)
+        units.append(unit("nmos", w, l, "vss", drain, "vbn", alone_d=True))
+    placed, right = core.mos_row(units, x0, y0, 2.0, "bottom")
+    return right
+
+
+def input_pair(core, devices, x0, y0):
+    """xm1/xm2 as a cross-quad of half devices in their own n-well, tied to the tail."""
+    model, nets, params = devices["xm1"]
+    half = params["ng"] / 2
+    assert half == int(half)
+    finger = params["w"] / params["ng"]
+    length = params["l"]
+    a = dict(d="ld1", g="na")
+    b = dict(d="ld2", g="inp")
+    channel = {"ld1": "bottom", "ld2": "bottom"}
+    ring = 2.0
+    well = 1.6
+    x = x0 + ring + well
+    rows = []
+    y = y0 + ring + well + 1.2
+    top = y
+    for first, second in ((a, b), (b, a)):
+        units = [unit("pmos", finger, length, "tail", first["d"], first["g"], ng=int(half), alone_g=True),
+                 unit("pmos", finger, length, "tail", second["d"], second["g"], ng=int(half), alone_g=True)]
+        placed, right = core.mos_row(units, x, y, 3.0, "top")
+        rows.append((y, right))
+        top = y + finger + 1.0
+        y = y + finger + 3.4
+    for index in range(len(core.terminals)):
+        net, chan, x1, x2, yy, lower = core.terminals[index]
+        if net in channel and x1 >= x - 3 and yy > y0:
+            core.terminals[index] = (net, channel[net], x1, x2, yy, lower)
+
+    # Well around the pair, tied to the tail at its top
+    right = max(r for _, r in rows)
+    wx1, wy1, wx2, wy2 = x - 1.4, y0 + ring + 0.4, right + 1.4, top + 2.6
+    core.box("NWell", wx1, wy1, wx2, wy2)
+    core.ntap_strip(wx1 + 0.4, wy2 - 1.4, wx2 - 0.4)
+    cx, cy = (wx1 + wx2) / 2, wy2 - 0.9
+    for offset in (-4, 0, 4):
+        core.via(cx + offset, cy, 1, 2)
+    core.box("Metal2", cx - 4.2, cy - 0.2, cx + 4.2, cy + 0.2)
+    core.terminal("tail", "top", cx - 4, cx + 4, cy)
+
+    # Substrate tie ring round the well
+    core.tie_ring(wx1 - ring, y0, wx2 + ring, wy2 + ring, "vss", "top")
+    return wy2 + ring
+
+
+def dtmost_array(core, devices, x0, y0):
+    """D1 in the centre of a 3 x 3 array of D2, one n-well at vss, tied all round."""
+    model, nets, params = devices["xd1"]
+    finger = params["w"] / params["ng"]
+    length = params["l"]
+    ng = int(params["ng"])
+    for name in ("xd2a", "xd2b", "xd2c", "xd2d", "xd2e", "xd2f", "xd2g", "xd2h"):
+        assert devices[name][2] == params
+    ring = 2.0
+    well = 3.0
+    x = x0 + ring + well
+    y = y0 + ring + well + 1.2
+    right = x
+    top = y
+    for anodes in (("nd2", "nd2", "nd2"), ("nd2", "na", "nd2"), ("nd2", "nd2", "nd2")):
+        dummy = unit("pmos", finger, length, "vss", "vss", "vss", alone_s=True)
+        units = [dummy] + [unit("pmos", finger, length, anode, "vss", "vss", ng=ng, alone_s=True) for anode in anodes]
+        units.append(dict(dummy))
+        placed, right = core.mos_row(units, x, y, 2.0, "top")
+        top = y + finger + 1.0
+        y = y + finger + 3.4
+    # Dummies: their source columns join the drain strap at vss
+    wx1, wy1, wx2, wy2 = x - well, y0 + ring + 0.6, right + well, top + well - 0.6
+    core.box("NWell", wx1, wy1, wx2, wy2)
+    core.tie_ring(wx1 + 0.3, wy1 + 0.3, wx2 - 0.3, wy2 - 0.3, "vss", "top", kind="n")
+    core.tie_ring(wx1 - ring, y0, wx2 + ring, wy2 + ring, "vss", "top")
+    return wy2 + ring
+
+
+def pmos_block(core, devices, x0, y0):
+    """Sources, tail and vbn copy interdigitated on vg; cascodes as a pair; xm7 beside its diode."""
+    def per_finger(name):
+        model, nets, params = devices[name]
+        return params["w"] / params["ng"], params["l"], int(params["ng"])
+
+    well = 1.5
+    x = x0 + well + 1.5
+    y = y0 + well + 2.5
+
+    # Bias row: vcp diode, vbp diode and xm7
+    wcp, lcp, _ = per_finger("xmcp")
+    wbp, lbp, _ = per_finger("xmbp")
+    w7, l7, n7 = per_finger("xm7")
+    row_c = [unit("pmos", wcp, lcp, "vdd", "vcp", "vcp"), unit("pmos", wbp, lbp, "vdd", "vbp", "vbp")]
+    row_c += [unit("pmos", w7, l7, "vdd", "vg", "vbp") for _ in range(n7)]
+    height_c = max(u["w"] for u in row_c)
+    placed, right_c = core.mos_row(row_c, x, y, 2.0, "top")
+    y += height_c + 3.4
+
+    # Source row on vg: P A B T A B T B A
+    wa, la, na_ = per_finger("xma")
+    wb, lb, nb_ = per_finger("xmb")
+    wt, lt, nt = per_finger("xmt")
+    wp, lp, npn = per_finger("xmpn")
+    assert la == lb == lt == lp and (na_, nb_, nt, npn) == (3, 3, 2, 1)
+    kinds = {"P": (wp, "vbn"), "A": (wa, "sa"), "B": (wb, "sb"), "T": (wt, "tail")}
+    row_a = [unit("pmos", kinds[k][0], la, "vdd", kinds[k][1], "vg") for k in "PABTABTBA"]
+    height_a = max(u["w"] for u in row_a)
+    placed, right_a = core.mos_row(row_a, x, y, 2.0, "top")
+    y += height_a + 3.4
+
+    # Cascodes: A B B A on vcp
+    wac, lac, nac = per_finger("xmac")
+    wbc, lbc, nbc = per_finger("xmbc")
+    assert (nac, nbc) == (2, 2)
+    row_b = [unit("pmos", wac, lac, "sa", "t31", "vcp"), unit("pmos", wbc, lbc, "sb", "nb", "vcp"),
+             unit("pmos", wbc, lbc, "sb", "nb", "vcp"), unit("pmos", wac, lac, "sa", "t31", "vcp")]
+    height_b = max(u["w"] for u in row_b)
+    placed, right_b = core.mos_row(row_b, x, y, 4.0, "top")
+    top = y + height_b + 1.0
+
+    # One n-well at vdd with ties below and above
+    wx1, wy1 = x0, y0
+    wx2, wy2 = max(right_a, right_b, right_c) + well + 1.5, top + 3.0
+    core.box("NWell", wx1, wy1, wx2, wy2)
+    for ty in (wy1 + 0.5, wy2 - 1.5):
+        core.ntap_strip(wx1 + 0.5, ty, wx2 - 0.5)
+        cx, cy = (wx1 + wx2) / 2, ty + 0.5
+        for offset in (-4, 0, 4):
+            core.via(cx + offset, cy, 1, 2)
+        core.box("Metal2", cx - 4.2, cy - 0.2, cx + 4.2, cy + 0.2)
+        core.terminal("vdd", "top", cx - 4, cx + 4, cy)
+    return wx2
+
+
+def miller(core, devices, x0, y0):
+    """Miller capacitor with its nulling resistor; the Metal5 plate is vg."""
+    model, nets, params = devices["xcc"]
+    side = params["w"]
+    xm, ym = x0 + 8.0, y0
+    core.pcell("cmim", {"w": f"{side:g}u", "l": f"{params['l']:g}u"}, xm, ym)
+
+    # Bottom plate on Metal5 up to the vg bus
+    tab = (xm + side / 2 - 3, xm + side / 2 + 3)
+    bus = core.buses[("top", "vg")]
+    core.box("Metal5", tab[0], ym + side, tab[1], bus + 0.4)
+    for k in range(5):
+        core.via(tab[0] + 0.6 + k * 1.2, bus, 4, 5)
+        core.landings.setdefault(("top", "vg"), []).append(tab[0] + 0.6 + k * 1.2)
+
+    # Nulling resistor beside the plate; its top reaches the top plate through a TopMetal1 strip
+    model, nets, params = devices["xrz"]
+    length = params["l"]
+    island = (xm - 4.0, ym + side - 12.0)
+    core.pcell("rppd", {"w": f"{params['w']:g}u", "l": f"{length:g}u", "b": 0}, island[0] - params["w"] / 2,
+               island[1] - length - 0.28)
+    core.via(island[0], island[1], 1, 5)
+    core.square("Metal5", island[0], island[1], 2.0)
+    core.square("TopVia1", island[0], island[1], 0.42)
+    core.box("TopMetal1", island[0] - 1.0, island[1] - 1.0, xm + 2.0, island[1] + 1.0)
+    core.obstacle(island[0] - 0.2, island[1] - 0.2, island[0] + 0.2, island[1] + 0.2, "cz")
+    bottom = (island[0], island[1] - length - 0.56)
+    core.via(bottom[0], bottom[1], 1, 2)
+    core.box("Metal2", bottom[0] - 4.0, bottom[1] - 0.2, bottom[0] + 0.2, bottom[1] + 0.2)
+    core.terminal("s2in", "top", bottom[0] - 4.0, bottom[0] - 1.0, bottom[1])
+
+
+def resistor_array(core, devices, x0, y0):
+    """R1 and R2 as one row of unit rppd, R1 interleaved through R2, dummies at both ends."""
+    r2_units = 85
+    r1_units = 25
+    total = r1_units + r2_units
+    pitch = 2.0
+    dummies = 2
+    r1_at = sorted({round((k + 0.5) * total / r1_units - 0.5) for k in range(r1_units)})
+    assert len(r1_at) == r1_units
+    r2_at = [p for p in range(total) if p not in r1_at]
+    centre = lambda p: x0 + (p + dummies) * pitch + 0.5
+    body = y0
+    top_pad, bottom_pad = body + 1.88, body - 0.28
+    r2_track = {"top": body + 2.8, "bottom": body - 1.1}
+    r1_track = {"top": body + 3.8, "bottom": body - 2.1}
+
+    for p in range(-dummies, total + dummies):
+        core.pcell("rppd", {"w": "1u", "l": "1.6u", "b": 0}, centre(p) - 0.5, body)
+        if p < 0 or p >= total:
+            core.box("Metal1", centre(p) - 0.2, bottom_pad, centre(p) + 0.2, top_pad)
+
+    # Dummies shorted and tied to vss, so that no net floats at DC
+    for first in (-dummies, total):
+        core.box("Metal1", centre(first), bottom_pad - 0.2, centre(first + dummies - 1), bottom_pad + 0.2)
+        outer = first if first < 0 else first + dummies - 1
+        core.terminal("vss", "top", centre(outer), centre(outer), bottom_pad, lower=1)
+
+    def pad(p, side):
+        return top_pad if side == "top" else bottom_pad
+
+    def chain(positions, track, upper, lower_layer):
+        """Serpentine through positions left to right: unit k ends on top when k is even."""
+        joints = []
+        for k in range(len(positions) - 1):
+            side = "top" if k % 2 == 0 else "bottom"
+            a, b = centre(positions[k]), centre(positions[k + 1])
+            y = track[side]
+            for x in (a, b):
+                core.via(x, pad(None, side), 1, upper)
+                core.box(METALS[upper - 1], x - 0.2, min(y, pad(None, side)), x + 0.2, max(y, pad(None, side)))
+            core.box(METALS[upper - 1], a - 0.2, y - 0.2, b + 0.2, y + 0.2)
+            if upper == 3:
+                core.obstacle(a - 0.2, min(y, pad(None, side)) - 0.2, b + 0.2, max(y, pad(None, side)) + 0.2, "r1")
+            joints.append((side, positions[k + 1], y))
+        return joints
+
+    joints = chain(r2_at, r2_track, 2, None)
+    chain(r1_at, r1_track, 3, None)
+
+    # Ends of the chains to the top channel
+    core.terminal("na", "top", centre(r2_at[0]), centre(r2_at[0]), bottom_pad, lower=1)
+    core.terminal("nb", "top", centre(r1_at[0]), centre(r1_at[0]), bottom_pad, lower=1)
+    end = centre(total + dummies) + 1.5
+    last = centre(r2_at[-1])
+    core.via(last, top_pad, 1, 2)
+    core.box("Metal2", last - 0.2, top_pad - 0.2, end + 0.2, top_pad + 0.2)
+    core.terminal("t31", "top", end, end, top_pad)
+    last1 = centre(r1_at[-1])
+    core.via(last1, top_pad, 1, 5)
+    core.box("Metal5", last1 - 0.2, top_pad - 0.2, end + 2.2, top_pad + 0.2)
+    core.via(end + 2.0, top_pad, 3, 5)
+    core.obstacle(last1 - 0.2, top_pad - 0.2, last1 + 0.2, top_pad + 0.2, "nd2")
+    core.terminal("nd2", "top", end + 2.0, end + 2.0, top_pad, lower=3)
+
+    # Taps t0..t31 on Metal4 to the top edge, in order
+    pin_y = body + 6.0
+    for k in range(32):
+        if k < 31:
+            side, position, y = joints[53 + k]
+            x = centre(position)
+            core.via(x, y, 2, 4)
+        else:
+            x, y = end, top_pad
+            core.via(x, y, 2, 4)
+        core.box("Metal4", x - 0.2, y, x + 0.2, pin_y)
+        core.pin("Metal4", f"t{k}", x - 0.2, pin_y - 1.0, x + 0.2, pin_y)
+
+
+def main():
+    netlist = ROOT / "cells/ortab_core.spice"
+    out = ROOT / "build/layout/ortab_core.gds"
+    core = build(netlist)
+    order = ["bottom", "top"]
+    core.route(order)
+    core.draw_buses(0.5)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    core.layout.write(str(out))
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
