@@ -7,7 +7,7 @@ MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 CORNERS := tt ss ff
 
-.PHONY: all netlists check-netlists char test pending signoff agreement check run clean
+.PHONY: all netlists check-netlists char test kit-rules pending signoff agreement check run clean
 
 all: logic netlists
 
@@ -42,6 +42,10 @@ $(BUILD)/char/%/dtmost_iv.txt: char/dtmost.sp
 # Unit tests of the project's own measurements and scripts
 test: logic
 	$(PYTHON) -m pytest -v tests
+
+# LU.b and wide-metal spacing on the core's layout, measured by the project's own script
+kit-rules:
+	$(PYTHON_EXE) layout/kit_rules.py $(BUILD)/layout/ortab_core.gds ortab_core
 
 # The sign-off of every configuration in signoff/
 signoff: all
