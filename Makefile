@@ -24,7 +24,7 @@ check-netlists:
 	git diff --exit-code -- cells/ortab_rchain.spice
 
 # The core's layout, drawn by its script with the kit's PCells
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python that has the klayout module)
 layout: build/layout/ortab_core.gds
 
 build/layout/ortab_core.gds: layout/ortab_core.py cells/ortab_core.spice
@@ -51,7 +51,7 @@ test: logic
 	$(PYTHON) -m pytest -v tests
 
 # LU.b and wide-metal spacing on the core's layout, measured by the project's own script
-kit-rules:
+kit-rules: layout
 	$(PYTHON_EXE) layout/kit_rules.py $(BUILD)/layout/ortab_core.gds ortab_core
 
 # The sign-off of every configuration in signoff/
@@ -71,7 +71,7 @@ agreement:
 	$(PYTHON) benches/agreement.py build/signoff/ortab/spec
 
 # Everything that CI runs
-check: all check-netlists char test pending signoff agreement
+check: all check-netlists char test kit-rules pending signoff agreement
 
 # The whole circuit at typical: Vref, trim code and ready time
 run: all

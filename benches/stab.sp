@@ -70,6 +70,9 @@ vt2 lt2 0 dc 0
 vt1 lt1 0 dc 0
 vt0 lt0 0 dc 0
 
+* Start Newton near the running state: every ac repeats the operating point from scratch, and
+* with the drawn core source stepping alone then fails at ff_hot
+.nodeset v(vg)={vdd - 0.51} v(na)=0.27 v(nb)=0.27 v(ld1)=0.33 v(ld2)=0.33 v(s2in)=0.33
 .control
 set wr_singlescale
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """ORTAB core layout"""
 
+import json
 import os
 import re
 import sys
@@ -72,6 +73,7 @@ class Core:
         self.buses = {}          # (channel, net) -> y
         self.landings = {}       # (channel, net) -> [x, ...]
         self.cells = {}
+        self.groups = {}         # matched group -> outline, for the layout plot
 
     # Drawing primitives
 
@@ -364,6 +366,7 @@ def nmos_array(core, devices, x0, y0):
         w, l = split(devices, name, 1)
         units.append(unit("nmos", w, l, "vss", drain, "vbn", alone_d=True))
     placed, right = core.mos_row(units, x0, y0, 2.0, "bottom")
+    core.groups["NMOS loads, second stage and bias"] = (x0 - 1.2, y0 - 0.7, right, y0 + placed[0]["w"] + 1.1)
     return right
 
 
@@ -408,6 +411,7 @@ def input_pair(core, devices, x0, y0):
 
     # Substrate tie ring round the well
     core.tie_ring(wx1 - ring, y0, wx2 + ring, wy2 + ring, "vss", "top")
+    core.groups["input pair, cross-quad"] = (wx1 - ring, y0, wx2 + ring, wy2 + ring)
     return wy2 + ring
 
 
@@ -437,6 +441,7 @@ def dtmost_array(core, devices, x0, y0):
     core.box("NWell", wx1, wy1, wx2, wy2)
     core.tie_ring(wx1 + 0.3, wy1 + 0.3, wx2 - 0.3, wy2 - 0.3, "vss", "top", kind="n")
     core.tie_ring(wx1 - ring, y0, wx2 + ring, wy2 + ring, "vss", "top")
+    core.groups["DTMOST 3 x 3, D1 in the centre"] = (wx1 - ring, y0, wx2 + ring, wy2 + ring)
     return wy2 + ring
 
 
@@ -493,6 +498,7 @@ def pmos_block(core, devices, x0, y0):
             core.via(cx + offset, cy, 1, 2)
         core.box("Metal2", cx - 4.2, cy - 0.2, cx + 4.2, cy + 0.2)
         core.terminal("vdd", "top", cx - 4, cx + 4, cy)
+    core.groups["sources, tail, cascodes, bias"] = (wx1, wy1, wx2, wy2)
     return wx2
 
 
@@ -502,6 +508,7 @@ def miller(core, devices, x0, y0):
     side = params["w"]
     xm, ym = x0 + 8.0, y0
     core.pcell("cmim", {"w": f"{side:g}u", "l": f"{params['l']:g}u"}, xm, ym)
+    core.groups["Miller capacitor"] = (xm - 0.6, ym - 0.6, xm + side + 0.6, ym + side + 0.6)
 
     # Bottom plate on Metal5 up to the vg bus
     tab = (xm + side / 2 - 3, xm + side / 2 + 3)
@@ -517,6 +524,7 @@ def miller(core, devices, x0, y0):
     island = (xm - 4.0, ym + side - 12.0)
     core.pcell("rppd", {"w": f"{params['w']:g}u", "l": f"{length:g}u", "b": 0}, island[0] - params["w"] / 2,
                island[1] - length - 0.28)
+    core.groups["nulling resistor"] = (island[0] - 0.45, island[1] - length - 0.9, island[0] + 0.45, island[1] + 0.3)
     core.via(island[0], island[1], 1, 5)
     core.square("Metal5", island[0], island[1], 2.0)
     core.square("TopVia1", island[0], island[1], 0.42)
@@ -574,6 +582,8 @@ def resistor_array(core, devices, x0, y0):
             joints.append((side, positions[k + 1], y))
         return joints
 
+    core.groups["R1/R2, R1 interleaved"] = (centre(-dummies) - 0.7, r1_track["bottom"] - 0.3,
+                                            centre(total + dummies - 1) + 0.7, r1_track["top"] + 0.3)
     joints = chain(r2_at, r2_track, 2, None)
     chain(r1_at, r1_track, 3, None)
 
@@ -615,6 +625,7 @@ def main():
     core.draw_buses(0.5)
     out.parent.mkdir(parents=True, exist_ok=True)
     core.layout.write(str(out))
+    out.with_suffix(".groups.json").write_text(json.dumps(core.groups, indent=1))
     print(f"wrote {out}")
 
 
