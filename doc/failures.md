@@ -70,3 +70,30 @@ from the zero-current state itself (the operating point holds vg at vdd, checked
 current at the start) and lets go; its row `wake_end` catches the planted inverted pull-down
 (82.7 % at tt), and the working circuit reaches the running state in 14.1 us at tt and 17.8 us at
 ss_cold (`signoff run` in CI, 2026-12-24).
+
+## Two taps on one Metal4 line
+
+The first LVS of the drawn core (`signoff run signoff/ortab_core.toml`) reported the ports t30
+and t31 shorted. Each tap leaves the array on a Metal4 line at the centre of the R2 unit above
+its joint, and t31, the top end of R2, was given the centre of the last R2 unit, which is also
+where t30's joint lies. t31 now leaves from the end of its Metal2 jog beyond the array, and the
+next LVS matched.
+
+## Channels joined without a via
+
+The second LVS found 56 nets in the layout against 49 in the schematic: the verticals that join
+the bottom channel to the top one along the left margin had their via to Metal4 only at the
+bottom, so every net of the NMOS array stood apart from its name in the top channel. Both ends
+now get a via, and LVS matched.
+
+## Floating dummy resistors in the extracted core
+
+The first run of the core's own loop on the extracted netlist (`corestab`, ff_hot) printed a
+loop gain of 2.4 at 180 degrees at 10 Hz, against 31 at 0 degrees on the schematic at the same
+operating point to 0.1 mV; a 2 ms transient from that point drifted to the zero-current state.
+The four dummy resistors at the ends of the R1/R2 array were shorted but tied to nothing, so
+their nets floated at DC; Newton and source stepping failed and ngspice settled for its transient
+operating point, which is no equilibrium. The dummies are now tied to vss, and the operating
+points of `corestab` converge by source stepping at all three corners (phase margin 97.6 to
+99.1 deg). Each later `ac` repeats the operating point from scratch, so the benches that run
+several analyses on the drawn core also start Newton near the running state with `.nodeset`.
