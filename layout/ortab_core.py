@@ -130,6 +130,16 @@ class Core:
     def obstacle(self, x1, y1, x2, y2, net):
         self.obstacles.append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
 
+    def miller_tab(self, channel):
+        """The Miller capacitor's Metal5 plate up to the vg bus."""
+        xm, ym, side = self.mim
+        tab = (xm + side / 2 - 3, xm + side / 2 + 3)
+        bus = self.buses[("top", "vg")]
+        self.box("Metal5", tab[0], ym + side, tab[1], bus + 0.4)
+        for k in range(5):
+            self.via(tab[0] + 0.6 + k * 1.2, bus, 4, 5)
+            self.landings.setdefault(("top", "vg"), []).append(tab[0] + 0.6 + k * 1.2)
+
     # Transistor rows
 
     def mos_row(self, units, x0, y0, gap, channel):
@@ -140,33 +150,34 @@ class Core:
         """
         placed = []
         x = x0
-        height = max(unit["w"] for unit in units)
         for unit in units:
             cell = self.pcell(unit["kind"], {"w": f"{unit['w'] * unit['ng']:g}u", "l": f"{unit['l']:g}u",
                                              "ng": unit["ng"]}, x, y0)
-            columns = [box for box in self.shapes_of(cell, "Metal1") if box[3] - box[1] > 0.3]
-            centres = sorted({round((box[0] + box[2]) / 2, 3) for box in columns})
+            centres = sorted({round((box[0] + box[2]) / 2, 3) for box in self.shapes_of(cell, "Metal1")})
             poly = self.shapes_of(cell, "GatPoly")
-            activ = max(self.shapes_of(cell, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+            activ = self.shapes_of(cell, "Activ")
+            right = max(box[2] for box in activ)
             placed.append(dict(unit, x=x, centres=[x + c for c in centres],
                                poly=(x + min(b[0] for b in poly), x + max(b[2] for b in poly)),
-                               right=x + activ[2], h=activ[3]))
-            x = x + activ[2] + gap
-        top = y0 + height
+                               poly_bottom=y0 + min(b[1] for b in poly),
+                               right=x + right, h=max(box[3] for box in activ)))
+            x = x + right + gap
+        top = y0 + max(unit["h"] for unit in placed)
 
         # Gate bars: one poly comb and one contact pad for each run of equal gate nets
         for run in self.runs(placed, "g"):
             left = run[0]["x"] - 1.1
             right = run[-1]["poly"][1]
-            self.box("GatPoly", left, y0 - 0.6, right, y0 - 0.18)
-            cx, cy = left + 0.33, y0 - 0.39
+            bar = min(unit["poly_bottom"] for unit in run)
+            self.box("GatPoly", left, bar - 0.42, right, bar)
+            cx, cy = left + 0.33, bar - 0.21
             self.contact(cx, cy)
             self.via(cx, cy, 1, 2)
             self.box("Metal2", cx - 2.5, cy - 0.2, cx, cy + 0.2)
             self.terminal(run[0]["g"], channel, cx - 2.5, cx, cy)
 
         # Source straps above the row, on Metal1 and Metal2
-        strap = (top + 0.6, top + 1.0)
+        strap = (max(top + 0.6, y0 + 1.3), max(top + 1.0, y0 + 1.7))
         for run in self.runs(placed, "s"):
             columns = [c for unit in run for c in unit["centres"][0::2]]
             for unit in run:
@@ -181,9 +192,13 @@ class Core:
 
         # Drain straps across the middle of the fingers, on Metal2
         for run in self.runs(placed, "d"):
-            middle = y0 + min(unit["h"] for unit in run) / 2
+            # Narrow fingers get their drain via above the diffusion, on a Metal1 extension
+            lowest = min(unit["h"] for unit in run)
+            middle = y0 + max(lowest / 2, 0.55)
             columns = [c for unit in run for c in unit["centres"][1::2]]
             for c in columns:
+                if middle + 0.2 > y0 + lowest:
+                    self.box("Metal1", c - 0.08, y0 + lowest - 0.1, c + 0.08, middle + 0.2)
                 self.via(c, middle, 1, 2)
             left, right = run[0]["x"] + 0.2, run[-1]["right"] + gap / 2 - 0.3
             self.box("Metal2", left - 0.2, middle - 0.2, right + 0.2, middle + 0.2)
@@ -301,6 +316,26 @@ class Core:
             self.box("Metal4", x1, y - BUS / 2, x2, y + BUS / 2)
 
 
+def centroid_sequence(counts):
+    """A row in which every device's units share one centroid: pairs from the ends inwards in
+    turn, the odd units in the middle."""
+    pairs = {name: count // 2 for name, count in counts.items()}
+    singles = [name for name, count in counts.items() if count % 2]
+    size = sum(counts.values())
+    row = [None] * size
+    left, right = 0, size - 1
+    while any(pairs.values()):
+        for name in counts:
+            if pairs[name]:
+                row[left], row[right] = name, name
+                pairs[name] -= 1
+                left, right = left + 1, right - 1
+    for name in singles:
+        row[left] = name
+        left += 1
+    return row
+
+
 def unit(kind, w, l, s, d, g, ng=1, **extra):
     return dict(kind=kind, w=w, l=l, ng=ng, s=s, d=d, g=g, **extra)
 
@@ -314,21 +349,45 @@ def split(devices, name, count):
 def build(netlist):
     devices = read_devices(netlist)
     core = Core()
-    margin = 14.0            # the left margin carries the verticals between the two channels
+    margin = 16.0            # the left margin carries the verticals between the two channels
 
-    # Channels: buses on Metal4, one a net
-    # vg and its bias nets are kept apart from the first stage's nodes by vss
-    bottom_nets = ["vg", "vbp", "vcp", "vbn", "vss", "ld1", "ld2", "s2in"]
-    for k, net in enumerate(bottom_nets):
+    # Substrate tie under the bottom channel, which holds up to 12 buses
+    core.ptap_strip(1.0, 0.5, 280)
+    core.terminal("vss", "bottom", 100, 110, 0.8, lower=1)
+    nmos_y = 17.0
+    nmos_right = nmos_array(core, devices, margin + 4, nmos_y)
+    core.ptap_strip(margin, nmos_y + 5.5, nmos_right + 2)
+    core.terminal("vss", "bottom", margin + 1, margin + 6, nmos_y + 5.8, lower=1)
+
+    # Blocks above the NMOS array
+    base = nmos_y + 10.0
+    pair_top = input_pair(core, devices, margin + 4, base)
+    dtmost_top = dtmost_array(core, devices, margin + 4, pair_top + 2.0)
+    pmos_right = pmos_block(core, devices, max(112.0, margin + 100.0), base)
+    mim_top = miller(core, devices, pmos_right + 4.0, base + 2.0)
+
+    # Channels: buses on Metal4, one a net; vg and its bias nets kept apart from the first
+    # stage's nodes by vss
+    preferred = ["vg", "vbp", "vcp", "rcp", "vdd", "sa", "sb", "t31", "tail", "nd2", "vbn", "vss",
+                 "na", "inp", "nb", "ld1", "ld2", "s2in"]
+    used = {"top": set(PORTS) | {"na", "nb", "nd2", "t31", "vss"}, "bottom": set()}
+    for net, channel, *_ in core.terminals:
+        used[channel].add(net)
+    for channel in used:
+        extra = sorted(used[channel] - set(preferred))
+        order = [net for net in preferred if net in used[channel]]
+        order = order[:order.index("vss")] + extra + order[order.index("vss"):] if "vss" in order else order + extra
+        used[channel] = order
+    assert len(used["bottom"]) <= 12, used["bottom"]
+    for k, net in enumerate(used["bottom"]):
         core.buses[("bottom", net)] = 3.0 + k * BUS_PITCH
-    top_nets = ["vg", "vbp", "vcp", "vdd", "sa", "sb", "t31", "tail", "nd2", "vbn", "vss",
-                "na", "inp", "nb", "ld1", "ld2", "s2in"]
-    top_channel = 100.0
-    for k, net in enumerate(top_nets):
+    top_channel = max(dtmost_top, mim_top) + 2.5
+    for k, net in enumerate(used["top"]):
         core.buses[("top", net)] = top_channel + k * BUS_PITCH
+    core.miller_tab(top_channel)
 
     # Link the channels along the left margin
-    for k, net in enumerate(bottom_nets):
+    for k, net in enumerate(n for n in used["bottom"] if n in used["top"]):
         x = 2.0 + k * 1.0
         y1, y2 = core.buses[("bottom", net)], core.buses[("top", net)]
         core.via(x, y1, 3, 4)
@@ -337,19 +396,7 @@ def build(netlist):
         core.landings.setdefault(("bottom", net), []).append(x)
         core.landings.setdefault(("top", net), []).append(x)
 
-    # Substrate tie under the bottom channel
-    core.ptap_strip(1.0, 0.5, 262)
-    core.terminal("vss", "bottom", 100, 110, 0.8, lower=1)
-
-    nmos_right = nmos_array(core, devices, margin + 4, 15.0)
-    core.ptap_strip(margin, 20.5, nmos_right + 2)
-    core.terminal("vss", "bottom", margin + 1, margin + 6, 20.8, lower=1)
-
-    pair_top = input_pair(core, devices, margin + 4, 25.0)
-    dtmost_array(core, devices, margin + 4, pair_top + 2.0)
-    pmos_right = pmos_block(core, devices, 112.0, 25.0)
-    miller(core, devices, pmos_right + 4.0, 27.0)
-    resistor_array(core, devices, margin + 4, top_channel + len(top_nets) * BUS_PITCH + 4.0)
+    resistor_array(core, devices, margin + 4, top_channel + len(used["top"]) * BUS_PITCH + 4.0)
     return core
 
 
@@ -365,6 +412,10 @@ def nmos_array(core, devices, x0, y0):
     for name, drain in (("xmncp", "vcp"), ("xmnb", "vbn"), ("xmnbp", "vbp")):
         w, l = split(devices, name, 1)
         units.append(unit("nmos", w, l, "vss", drain, "vbn", alone_d=True))
+    # Any further NMOS of the core, such as a series sink, in netlist order
+    for name in [n for n in devices if devices[n][0] == "sg13_lv_nmos" and n.startswith("xmcf")]:
+        model, (drain, gate, source, body), params = devices[name]
+        units.append(unit("nmos", params["w"], params["l"], source, drain, gate, alone_d=True))
     placed, right = core.mos_row(units, x0, y0, 2.0, "bottom")
     core.groups["NMOS loads, second stage and bias"] = (x0 - 1.2, y0 - 0.7, right, y0 + placed[0]["w"] + 1.1)
     return right
@@ -446,7 +497,8 @@ def dtmost_array(core, devices, x0, y0):
 
 
 def pmos_block(core, devices, x0, y0):
-    """Sources, tail and vbn copy interdigitated on vg; cascodes as a pair; xm7 beside its diode."""
+    """Sources, tail and vbn copy interdigitated on vg; cascodes in common centroid; xm7 beside
+    its diode; the vcp diode with its resistor."""
     def per_finger(name):
         model, nets, params = devices[name]
         return params["w"] / params["ng"], params["l"], int(params["ng"])
@@ -454,42 +506,43 @@ def pmos_block(core, devices, x0, y0):
     well = 1.5
     x = x0 + well + 1.5
     y = y0 + well + 2.5
+    rights = []
 
     # Bias row: vcp diode, vbp diode and xm7
     wcp, lcp, _ = per_finger("xmcp")
     wbp, lbp, _ = per_finger("xmbp")
     w7, l7, n7 = per_finger("xm7")
-    row_c = [unit("pmos", wcp, lcp, "vdd", "vcp", "vcp"), unit("pmos", wbp, lbp, "vdd", "vbp", "vbp")]
-    row_c += [unit("pmos", w7, l7, "vdd", "vg", "vbp") for _ in range(n7)]
-    height_c = max(u["w"] for u in row_c)
-    placed, right_c = core.mos_row(row_c, x, y, 2.0, "top")
-    y += height_c + 3.4
+    vcp_source = devices["xmcp"][1][2]
+    row = [unit("pmos", wcp, lcp, vcp_source, "vcp", "vcp"), unit("pmos", wbp, lbp, "vdd", "vbp", "vbp")]
+    row += [unit("pmos", w7, l7, "vdd", "vg", "vbp") for _ in range(n7)]
+    placed, right = core.mos_row(row, x, y, 2.0, "top")
+    rights.append(right)
+    y += max(u["h"] for u in placed) + 3.4
 
-    # Source row on vg: P A B T A B T B A
-    wa, la, na_ = per_finger("xma")
-    wb, lb, nb_ = per_finger("xmb")
-    wt, lt, nt = per_finger("xmt")
-    wp, lp, npn = per_finger("xmpn")
-    assert la == lb == lt == lp and (na_, nb_, nt, npn) == (3, 3, 2, 1)
-    kinds = {"P": (wp, "vbn"), "A": (wa, "sa"), "B": (wb, "sb"), "T": (wt, "tail")}
-    row_a = [unit("pmos", kinds[k][0], la, "vdd", kinds[k][1], "vg") for k in "PABTABTBA"]
-    height_a = max(u["w"] for u in row_a)
-    placed, right_a = core.mos_row(row_a, x, y, 2.0, "top")
-    y += height_a + 3.4
+    # Source row on vg, in common centroid
+    kinds = {"A": ("xma", "sa"), "B": ("xmb", "sb"), "T": ("xmt", "tail"), "P": ("xmpn", "vbn")}
+    lengths = {per_finger(name)[1] for name, _ in kinds.values()}
+    assert len(lengths) == 1
+    counts = {key: per_finger(name)[2] for key, (name, _) in kinds.items()}
+    row = [unit("pmos", per_finger(kinds[key][0])[0], per_finger(kinds[key][0])[1], "vdd", kinds[key][1], "vg")
+           for key in centroid_sequence(counts)]
+    placed, right = core.mos_row(row, x, y, 2.0, "top")
+    rights.append(right)
+    y += max(u["h"] for u in placed) + 3.4
 
-    # Cascodes: A B B A on vcp
+    # Cascodes as two-finger units in common centroid on vcp
     wac, lac, nac = per_finger("xmac")
     wbc, lbc, nbc = per_finger("xmbc")
-    assert (nac, nbc) == (2, 2)
-    row_b = [unit("pmos", wac, lac, "sa", "t31", "vcp"), unit("pmos", wbc, lbc, "sb", "nb", "vcp"),
-             unit("pmos", wbc, lbc, "sb", "nb", "vcp"), unit("pmos", wac, lac, "sa", "t31", "vcp")]
-    height_b = max(u["w"] for u in row_b)
-    placed, right_b = core.mos_row(row_b, x, y, 4.0, "top")
-    top = y + height_b + 1.0
+    assert nac % 2 == 0 and nbc % 2 == 0
+    cascode = {"A": unit("pmos", wac, lac, "sa", "t31", "vcp", ng=2), "B": unit("pmos", wbc, lbc, "sb", "nb", "vcp", ng=2)}
+    row = [dict(cascode[key], alone_s=True, alone_d=True) for key in centroid_sequence({"A": nac // 2, "B": nbc // 2})]
+    placed, right = core.mos_row(row, x, y, 3.0, "top")
+    rights.append(right)
+    top = y + max(u["h"] for u in placed) + 1.0
 
     # One n-well at vdd with ties below and above
     wx1, wy1 = x0, y0
-    wx2, wy2 = max(right_a, right_b, right_c) + well + 1.5, top + 3.0
+    wx2, wy2 = max(rights) + well + 1.5, top + 3.0
     core.box("NWell", wx1, wy1, wx2, wy2)
     for ty in (wy1 + 0.5, wy2 - 1.5):
         core.ntap_strip(wx1 + 0.5, ty, wx2 - 0.5)
@@ -499,6 +552,26 @@ def pmos_block(core, devices, x0, y0):
         core.box("Metal2", cx - 4.2, cy - 0.2, cx + 4.2, cy + 0.2)
         core.terminal("vdd", "top", cx - 4, cx + 4, cy)
     core.groups["sources, tail, cascodes, bias"] = (wx1, wy1, wx2, wy2)
+
+    # vcp resistor beside the well, as series segments of one length
+    if "xrcp" in devices:
+        model, nets, params = devices["xrcp"]
+        segments = max(1, int(params["l"] // 30 + (params["l"] % 30 > 0)))
+        length = params["l"] / segments
+        rx = wx2 + 3.0
+        ends = []
+        for k in range(segments):
+            cx = rx + k * 2.0 + 0.25
+            core.pcell("rppd", {"w": f"{params['w']:g}u", "l": f"{length:g}u", "b": 0}, cx - params["w"] / 2, y0 + 2.0)
+            ends.append((cx, y0 + 2.0 - 0.28, y0 + 2.0 + length + 0.28))
+        for k in range(segments - 1):
+            at = 2 if k % 2 == 0 else 1
+            core.box("Metal1", ends[k][0] - 0.2, ends[k][at] - 0.15, ends[k + 1][0] + 0.2, ends[k][at] + 0.15)
+        first, last = nets[0], nets[1]
+        core.terminal(first, "top", ends[0][0], ends[0][0], ends[0][1], lower=1)
+        core.terminal(last, "top", ends[-1][0], ends[-1][0], ends[-1][1 if segments % 2 == 0 else 2], lower=1)
+        core.groups["vcp resistor"] = (rx - 0.5, y0 + 1.2, rx + (segments - 1) * 2.0 + 1.0, y0 + 2.8 + length)
+        wx2 = rx + segments * 2.0
     return wx2
 
 
@@ -510,13 +583,7 @@ def miller(core, devices, x0, y0):
     core.pcell("cmim", {"w": f"{side:g}u", "l": f"{params['l']:g}u"}, xm, ym)
     core.groups["Miller capacitor"] = (xm - 0.6, ym - 0.6, xm + side + 0.6, ym + side + 0.6)
 
-    # Bottom plate on Metal5 up to the vg bus
-    tab = (xm + side / 2 - 3, xm + side / 2 + 3)
-    bus = core.buses[("top", "vg")]
-    core.box("Metal5", tab[0], ym + side, tab[1], bus + 0.4)
-    for k in range(5):
-        core.via(tab[0] + 0.6 + k * 1.2, bus, 4, 5)
-        core.landings.setdefault(("top", "vg"), []).append(tab[0] + 0.6 + k * 1.2)
+    core.mim = (xm, ym, side)
 
     # Nulling resistor beside the plate; its top reaches the top plate through a TopMetal1 strip
     model, nets, params = devices["xrz"]
@@ -534,6 +601,7 @@ def miller(core, devices, x0, y0):
     core.via(bottom[0], bottom[1], 1, 2)
     core.box("Metal2", bottom[0] - 4.0, bottom[1] - 0.2, bottom[0] + 0.2, bottom[1] + 0.2)
     core.terminal("s2in", "top", bottom[0] - 4.0, bottom[0] - 1.0, bottom[1])
+    return ym + side + 0.6
 
 
 def resistor_array(core, devices, x0, y0):
@@ -617,7 +685,7 @@ def resistor_array(core, devices, x0, y0):
 
 
 def main():
-    netlist = ROOT / "cells/ortab_core.spice"
+    netlist = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "cells/ortab_core.spice"
     out = ROOT / "build/layout/ortab_core.gds"
     core = build(netlist)
     order = ["bottom", "top"]
