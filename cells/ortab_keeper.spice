@@ -4,9 +4,9 @@
 * tail switch, on in CAL only
 * 2u/0.13u: a few mV drop at 1.5 uA, keeps the tail source in saturation at 1.08 V
 xmsw ts cal_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* tail about 1.5 uA: W/L 0.3 of a branch source (24u/6u) on the same vg; the shorter L
+* tail about 1.5 uA: W/L 0.3 of a branch source (36u/6u) on the same vg; the shorter L
 * costs only some tracking over corners, which the keeper loop does not need
-xmt tail vg ts vdd sg13_lv_pmos w=4.8u l=4u ng=1
+xmt tail vg ts vdd sg13_lv_pmos w=7.2u l=4u ng=1
 
 * PMOS pair in its own n-well, same polarity as the main first stage
 * 10u/2u (20 um2): weak inversion at 0.75 uA, sigma(Vt) near 0.5 mV

@@ -2,10 +2,10 @@
 .subckt ortab_startup vdd vss vg
 
 * sense: a copy of the core current
-* 0.8u/1u: W/L 1/5 of a branch source (24u/6u), about 1 uA at 27 C; the short L makes the
+* 1.2u/1u: W/L 1/5 of a branch source (36u/6u), about 1 uA at 27 C; the short L makes the
 * copy rough, which a threshold detector tolerates, and the small gate area keeps its
 * tunnelling current into vg near 1 pA
-xms sn vg vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1
+xms sn vg vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1
 
 * reference sink, always on
 * ten 0.15u/10u in series with their gates at vdd: about 0.2 uA over the corners,
