@@ -487,7 +487,7 @@ def dtmost_array(core, devices, x0, y0):
         placed, right = core.mos_row(units, x, y, 2.0, "top")
         top = y + finger + 1.0
         y = y + finger + 3.4
-    # Dummies: their source columns join the drain strap at vss
+    # One n-well at vss round the array, tied all round, and a substrate ring outside
     wx1, wy1, wx2, wy2 = x - well, y0 + ring + 0.6, right + well, top + well - 0.6
     core.box("NWell", wx1, wy1, wx2, wy2)
     core.tie_ring(wx1 + 0.3, wy1 + 0.3, wx2 - 0.3, wy2 - 0.3, "vss", "top", kind="n")
