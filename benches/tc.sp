@@ -10,5 +10,9 @@ let vref_min = vecmin(v(vref))
 let tc_ppm = (vref_max - vref_min) / (mean(v(vref)) * 105) * 1e6
 let vref_span_mv = (vref_max - vref_min) * 1000
 print tc_ppm vref_span_mv
+
+* Op-amp input error over the sweep, the code held
+let held_offset_mv = vecmax(abs(v(xip.xtop.nb) - v(xip.xtop.na))) * 1000
+print held_offset_mv
 .endc
 .end
