@@ -10,6 +10,11 @@ from measure import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"could not find|unable to open", re.I | re.M)
+# An operating point that ngspice could not find by iteration or source stepping. Its transient
+# fallback reports no error, so its notes count as failures here.
+FALLBACK = re.compile(r"transient op (started|finished|failed)|(gmin|source) stepping failed|"
+                      r"operating point could not be simulated", re.I)
+ANALYSIS = re.compile(r"^Doing analysis at TEMP", re.M)
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
@@ -58,17 +63,38 @@ def run(setting, name, text, minutes=20):
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{name}: ngspice had not finished after {minutes} minutes") from None
     output = done.stdout + done.stderr
-    (setting.folder / f"{name}.log").write_text(output)
-    check_output(name, output, done.returncode)
+    log = setting.folder / f"{name}.log"
+    log.write_text(output)
+    if done.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {done.returncode}")
+    return check_log(log)
+
+
+def check_log(path):
+    """The text of an ngspice log that ran an analysis without an error or a transient operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    output = path.read_text(errors="replace")
+    check_output(path.stem, output)
     return output
 
 
 def check_output(name, output, returncode=0):
     if returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {returncode}")
-    if match := FAILURE.search(output):
-        line = output[match.start():].split("\n", 1)[0].strip()
-        raise MeasureError(f"{name}: ngspice said: {line}")
+    for pattern in (FAILURE, FALLBACK):
+        if match := pattern.search(output):
+            line = output[output.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip()
+            raise MeasureError(f"{name}: ngspice said: {line}")
+    if not ANALYSIS.search(output):
+        raise MeasureError(f"{name}: the log shows no analysis, so it is cut short or not ngspice's")
+
+    # Every source stepping must have ended on its own
+    started = len(re.findall(r"starting source stepping", output, re.I))
+    completed = len(re.findall(r"source stepping completed", output, re.I))
+    if started != completed:
+        raise MeasureError(f"{name}: source stepping started {started} times and completed {completed} times")
 
 
 def printed(output, *names):
