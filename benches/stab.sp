@@ -17,7 +17,7 @@ ORTAB loop stability: Tian probes in the reference loop and in the keeper loop
 xcore vdd 0 vg s2in inp na nb ld1 ld2 vbn
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ortab_core
-xdac vdd 0 vbn cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0 ortab_trimdac
+xdac vdd 0 vg vbn na cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0 ortab_trimdac
 xkeep vdd 0 vg na nb kout cal cal_b ortab_keeper
 xsw vdd 0 cal cal_b eq eq_b na nb inp ld1 ld2_sw s2in kout_sw ortab_calsw
 xslice vdd 0 vbn ld2 s2in sl_en cmpo ortab_slicer

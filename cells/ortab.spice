@@ -8,7 +8,7 @@ xcore vdd vss vg s2in inp na nb ld1 ld2 vbn
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ortab_core
 
 * Offset trim into the first-stage loads
-xdac vdd vss vbn cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0 ortab_trimdac
+xdac vdd vss vg vbn na cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0 ortab_trimdac
 
 * Calibration: keeper, switches, slicer
 xkeep vdd vss vg na nb kout cal cal_b ortab_keeper

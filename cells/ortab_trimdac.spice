@@ -1,67 +1,91 @@
 * ORTAB offset trim DAC
 
-.subckt ortab_trimdac vdd vss vbn cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0
+.subckt ortab_trimref vdd vss vg vbn na out gate pc
+* Reference of the trim unit: V_D1 / R_Y plus a PTAT share, summed in the PMOS diode pc, so that
+* the unit times R1, and with it the input-referred step, holds over temperature. out and gate are
+* one net in the DAC; they are ports only so that a bench can break the loop between them.
 
-* Reference, 1/15 of the vbn leg
-* 15 copies of the 2u/4u vbn diode in series act as one 2u/60u device,
-* so the ratio tracks vbn over corners without narrow-width or short-L error.
-* 1/15 rather than 1/16 sets the step 7 % above 0.12 mV at tt, for range
-* margin at ss -20 C.
-xmr1 r1 vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
-xmr2 r2 vbn r1 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr3 r3 vbn r2 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr4 r4 vbn r3 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr5 r5 vbn r4 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr6 r6 vbn r5 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr7 r7 vbn r6 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr8 r8 vbn r7 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr9 r9 vbn r8 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr10 r10 vbn r9 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr11 r11 vbn r10 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr12 r12 vbn r11 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr13 r13 vbn r12 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr14 r14 vbn r13 vss sg13_lv_nmos w=2u l=4u ng=1
-xmr15 vp vbn r14 vss sg13_lv_nmos w=2u l=4u ng=1
+* OTA, na against the top of R_Y
+* tail 1.44u/6u, a tenth of the first stage's tail on the same vg: 0.3 uA, off with the core
+xmot ot vg vdd vdd sg13_lv_pmos w=1.44u l=6u ng=1
+* 10u/2u in weak inversion; its offset (about 0.9 mV on 0.28 V) only scales the unit
+xmoa od na ot ot sg13_lv_pmos w=10u l=2u ng=2
+xmob out ry ot ot sg13_lv_pmos w=10u l=2u ng=2
+xmol1 od od vss vss sg13_lv_nmos w=2u l=10u ng=1
+xmol2 out od vss vss sg13_lv_nmos w=2u l=10u ng=1
+* compensation: 14u x 14u MIM, about 0.3 pF, puts the crossover near 1.5 MHz, well under the
+* mirror pole and the pole at R_Y's top
+xcot out vss cap_cmim w=14u l=14u
 
-* PMOS mirror 1:1 into the unit diode
-* 2u/8u, 16 um2: sigma(Vt) near 0.55 mV, long L for the unequal Vds of the pair
-xmp1 vp vp vdd vdd sg13_lv_pmos w=2u l=8u ng=1
-xmp2 vu vp vdd vdd sg13_lv_pmos w=2u l=8u ng=1
+* Follower onto R_Y
+* 40u/1u: a low VGS keeps the OTA's output-side device out of triode at ss, -20 C, 1.08 V
+xmf pc gate ry vss sg13_lv_nmos w=40u l=1u ng=4
+* R_Y about 280 kOhm, 1 uA at tt 27 C. rppd at R1's width, so the unit times R1 tracks the
+* sheet resistance; eight folds of 135 um.
+xry1 ry y1 vss rppd w=1u l=135u b=0
+xry2 y1 y2 vss rppd w=1u l=135u b=0
+xry3 y2 y3 vss rppd w=1u l=135u b=0
+xry4 y3 y4 vss rppd w=1u l=135u b=0
+xry5 y4 y5 vss rppd w=1u l=135u b=0
+xry6 y5 y6 vss rppd w=1u l=135u b=0
+xry7 y6 y7 vss rppd w=1u l=135u b=0
+xry8 y7 yb vss rppd w=1u l=135u b=0
+* Limit on the CTAT share: three times the vbn diode, so it takes a third of its capacity at tt 27 C
+* (17 mV across it, fitted into a) and scales the share with the core below that. Without it the
+* share stays near 1 uA while the core's current falls, a code at a range end then outweighs the
+* first stage, and the core has a second, unstable operating point near 4 % of its current.
+xmlim yb vbn vss vss sg13_lv_nmos w=6u l=4u ng=1
+
+* PTAT share from the vbn leg (about 1 uA, 2u/4u diode)
+* W sets a: fitted on the landed core for a flat step over -20 to 85 C at tt
+xmpt pc vbn vss vss sg13_lv_nmos w=0.8u l=4u ng=1
+
+* Sum, 21 units of the 2u/8u mirror device, so the DAC's copy is 1/21
+xmpc pc pc vdd vdd sg13_lv_pmos w=42u l=8u ng=21
+.ends ortab_trimref
+
+.subckt ortab_trimdac vdd vss vg vbn na cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0
+
+* Reference, about 65 nA at tt 27 C
+xref vdd vss vg vbn na fg fg pc ortab_trimref
+* 2u/8u, 16 um2: sigma(Vt) near 0.55 mV, long L for the unequal Vds against pc
+xmp2 vu pc vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 
 * Unit diode, 32 units
-* A unit is three 0.5u/10u in series on one gate (0.5u/30u, near 2 nA).
-* The diode runs at Vds = vu, the sinks at ld. The low W/L lifts vu to
-* 0.16 V at tt (84 mV at ff 85 C), so the copy is 3 % high at tt and 14 %
-* at ff 85 C, where a 0.1 W/L unit would leave vu near VT.
-* 15 um2 holds sigma(I)/I near 3 % a unit; 0.5u of drain keeps ld near
-* 0.35 fF a unit.
-xmua vu vu mua vss sg13_lv_nmos w=16u l=10u ng=32
-xmub mua vu mub vss sg13_lv_nmos w=16u l=10u ng=32
-xmuc mub vu vss vss sg13_lv_nmos w=16u l=10u ng=32
+* A unit is three 0.2u/32u in series on one gate (0.2u/96u, near 2 nA).
+* The diode runs at Vds = vu, the sinks at ld. The low W/L holds vu near
+* 4 VT at ff 85 C, so the sinks copy the diode within a few % at every
+* corner and temperature; at 0.5u/30u vu fell to 2.4 VT there and the
+* sinks ran 17 % above the diode, which made the step grow hot.
+* 19 um2 holds sigma(I)/I under 3 % a unit; 0.2u of drain keeps ld near
+* 0.2 fF a unit.
+xmua vu vu mua vss sg13_lv_nmos w=6.4u l=32u ng=32
+xmub mua vu mub vss sg13_lv_nmos w=6.4u l=32u ng=32
+xmuc mub vu vss vss sg13_lv_nmos w=6.4u l=32u ng=32
 
 * Binary sinks, bit k = 2^k units
-xms0a s0 vu m0a vss sg13_lv_nmos w=0.5u l=10u ng=1
-xms0b m0a vu m0b vss sg13_lv_nmos w=0.5u l=10u ng=1
-xms0c m0b vu vss vss sg13_lv_nmos w=0.5u l=10u ng=1
-xms1a s1 vu m1a vss sg13_lv_nmos w=1u l=10u ng=2
-xms1b m1a vu m1b vss sg13_lv_nmos w=1u l=10u ng=2
-xms1c m1b vu vss vss sg13_lv_nmos w=1u l=10u ng=2
-xms2a s2 vu m2a vss sg13_lv_nmos w=2u l=10u ng=4
-xms2b m2a vu m2b vss sg13_lv_nmos w=2u l=10u ng=4
-xms2c m2b vu vss vss sg13_lv_nmos w=2u l=10u ng=4
-xms3a s3 vu m3a vss sg13_lv_nmos w=4u l=10u ng=8
-xms3b m3a vu m3b vss sg13_lv_nmos w=4u l=10u ng=8
-xms3c m3b vu vss vss sg13_lv_nmos w=4u l=10u ng=8
-xms4a s4 vu m4a vss sg13_lv_nmos w=8u l=10u ng=16
-xms4b m4a vu m4b vss sg13_lv_nmos w=8u l=10u ng=16
-xms4c m4b vu vss vss sg13_lv_nmos w=8u l=10u ng=16
-xms5a s5 vu m5a vss sg13_lv_nmos w=16u l=10u ng=32
-xms5b m5a vu m5b vss sg13_lv_nmos w=16u l=10u ng=32
-xms5c m5b vu vss vss sg13_lv_nmos w=16u l=10u ng=32
+xms0a s0 vu m0a vss sg13_lv_nmos w=0.2u l=32u ng=1
+xms0b m0a vu m0b vss sg13_lv_nmos w=0.2u l=32u ng=1
+xms0c m0b vu vss vss sg13_lv_nmos w=0.2u l=32u ng=1
+xms1a s1 vu m1a vss sg13_lv_nmos w=0.4u l=32u ng=2
+xms1b m1a vu m1b vss sg13_lv_nmos w=0.4u l=32u ng=2
+xms1c m1b vu vss vss sg13_lv_nmos w=0.4u l=32u ng=2
+xms2a s2 vu m2a vss sg13_lv_nmos w=0.8u l=32u ng=4
+xms2b m2a vu m2b vss sg13_lv_nmos w=0.8u l=32u ng=4
+xms2c m2b vu vss vss sg13_lv_nmos w=0.8u l=32u ng=4
+xms3a s3 vu m3a vss sg13_lv_nmos w=1.6u l=32u ng=8
+xms3b m3a vu m3b vss sg13_lv_nmos w=1.6u l=32u ng=8
+xms3c m3b vu vss vss sg13_lv_nmos w=1.6u l=32u ng=8
+xms4a s4 vu m4a vss sg13_lv_nmos w=3.2u l=32u ng=16
+xms4b m4a vu m4b vss sg13_lv_nmos w=3.2u l=32u ng=16
+xms4c m4b vu vss vss sg13_lv_nmos w=3.2u l=32u ng=16
+xms5a s5 vu m5a vss sg13_lv_nmos w=6.4u l=32u ng=32
+xms5b m5a vu m5b vss sg13_lv_nmos w=6.4u l=32u ng=32
+xms5c m5b vu vss vss sg13_lv_nmos w=6.4u l=32u ng=32
 * half-LSB unit: one unit sunk from ld2 alone is half a differential step
-xmsha sh vu mha vss sg13_lv_nmos w=0.5u l=10u ng=1
-xmshb mha vu mhb vss sg13_lv_nmos w=0.5u l=10u ng=1
-xmshc mhb vu vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+xmsha sh vu mha vss sg13_lv_nmos w=0.2u l=32u ng=1
+xmshb mha vu mhb vss sg13_lv_nmos w=0.2u l=32u ng=1
+xmshc mhb vu vss vss sg13_lv_nmos w=0.2u l=32u ng=1
 
 * Bit complements on vdd
 * small static gates, their only load is one switch gate
