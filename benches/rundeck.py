@@ -117,13 +117,25 @@ IP = ("xip vdd vddd 0 vref clk rst_n ready p4 p3 p2 p1 p0\n"
       "+ lclk lrst_n lcmp lcal leq lsl_en lt5 lt4 lt3 lt2 lt1 lt0 lready ortab_ip")
 
 
-# Static inputs of the transient benches through 1 kOhm: PTAT code 10000, RUN, trim code 100000
-STATIC_INPUTS = [
-    "rp4 p4 vdd 1k", "rp3 p3 0 1k", "rp2 p2 0 1k", "rp1 p1 0 1k", "rp0 p0 0 1k",
-    "rclk clk 0 1k", "rrst rst_n 0 1k", "rrdy lready 0 1k",
-    "rcal lcal 0 1k", "req leq 0 1k", "rsl lsl_en 0 1k",
-    "rt5 lt5 vddd 1k", "rt4 lt4 0 1k", "rt3 lt3 0 1k", "rt2 lt2 0 1k", "rt1 lt1 0 1k", "rt0 lt0 0 1k",
-]
+def static_inputs(code=32):
+    """Static inputs of the transient benches through 1 kOhm: PTAT code 10000, RUN, and a trim code."""
+    levels = code_bits(code)
+    return [
+        "rp4 p4 vdd 1k", "rp3 p3 0 1k", "rp2 p2 0 1k", "rp1 p1 0 1k", "rp0 p0 0 1k",
+        "rclk clk 0 1k", "rrst rst_n 0 1k", "rrdy lready 0 1k",
+        "rcal lcal 0 1k", "req leq 0 1k", "rsl lsl_en 0 1k",
+        *(f"rt{bit} lt{bit} {'vddd' if level else '0'} 1k" for bit, level in zip(range(5, -1, -1), levels)),
+    ]
+
+
+def held_code(setting):
+    """The trim code that start-up and wake hold: 32 (100000), or the run's parameter trim."""
+    try:
+        code = float(setting.get("trim", 32))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TRIM is not a number: {setting.get('trim')!r}") from None
+    code_bits(code)
+    return int(code)
 
 
 def running_state(setting, code):

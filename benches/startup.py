@@ -7,19 +7,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, end_error_pct, read_columns, settled  # noqa: E402
-from rundeck import IP, STATIC_INPUTS, Setting, check_running, deck, printed, run, running_state  # noqa: E402
+from rundeck import IP, Setting, check_running, deck, held_code, printed, run, running_state, static_inputs  # noqa: E402
 
 SETTLE_WINDOW = 60e-6
 
 
-def transient_body(setting, tramp):
+def transient_body(setting, tramp, code):
     stop = tramp + SETTLE_WINDOW
     return "\n".join([
         IP,
         f"vdd vdd 0 pwl(0 0 {tramp:g} {setting.vdd})",
         f"vddd vddd 0 pwl(0 0 {tramp:g} {setting.vddd})",
         "cload vref 0 10p",
-        *STATIC_INPUTS,
+        *static_inputs(code),
         "* every node starts at 0 V, as at power-up",
         ".control",
         f"tran {stop / 20000:.4g} {stop:.4g} uic",
@@ -32,13 +32,14 @@ def transient_body(setting, tramp):
 def main():
     try:
         setting = Setting()
+        code = held_code(setting)
         tramp = float(setting.get("tramp", "nan"))
         if not 0 < tramp < 1:
             raise MeasureError("SIGNOFF_TRAMP must give the ramp time in seconds")
-        dc = run(setting, "startup_dc", deck(setting, "ORTAB start-up: running state", running_state(setting, 32)))
+        dc = run(setting, "startup_dc", deck(setting, "ORTAB start-up: running state", running_state(setting, code)))
         vref_dc, supply_ua = printed(dc, "vref_dc", "supply_dc_ua")
         check_running(vref_dc, supply_ua)
-        run(setting, "startup_tran", deck(setting, "ORTAB start-up from a supply ramp", transient_body(setting, tramp)))
+        run(setting, "startup_tran", deck(setting, "ORTAB start-up from a supply ramp", transient_body(setting, tramp, code)))
         table = read_columns(setting.folder / "startup_tran.txt", 3)
     except MeasureError as error:
         print(f"Error: {error}")

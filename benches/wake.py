@@ -7,19 +7,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, end_error_pct, read_columns, settled  # noqa: E402
-from rundeck import IP, STATIC_INPUTS, Setting, check_running, deck, printed, run, running_state  # noqa: E402
+from rundeck import IP, Setting, check_running, deck, held_code, printed, run, running_state, static_inputs  # noqa: E402
 
 WINDOW = 60e-6
 DEAD_FRACTION = 0.05
 
 
-def transient_body(setting):
+def transient_body(setting, code):
     return "\n".join([
         IP,
         f"vdd vdd 0 dc {setting.vdd}",
         f"vddd vddd 0 dc {setting.vddd}",
         "cload vref 0 10p",
-        *STATIC_INPUTS,
+        *static_inputs(code),
         "* The operating point holds vg at vdd, so the sources carry no current; the transient lets go",
         f".ic v(xip.xtop.vg)={setting.vdd}",
         ".control",
@@ -33,10 +33,11 @@ def transient_body(setting):
 def main():
     try:
         setting = Setting()
-        dc = run(setting, "wake_dc", deck(setting, "ORTAB wake: running state", running_state(setting, 32)))
+        code = held_code(setting)
+        dc = run(setting, "wake_dc", deck(setting, "ORTAB wake: running state", running_state(setting, code)))
         vref_dc, supply_ua = printed(dc, "vref_dc", "supply_dc_ua")
         check_running(vref_dc, supply_ua)
-        run(setting, "wake_tran", deck(setting, "ORTAB wake from the zero-current state", transient_body(setting)))
+        run(setting, "wake_tran", deck(setting, "ORTAB wake from the zero-current state", transient_body(setting, code)))
         table = read_columns(setting.folder / "wake_tran.txt", 3)
         time, vref, start_ua = table[:, 0], table[:, 1], -table[0, 2] * 1e6
 

@@ -58,3 +58,14 @@ def test_setting_needs_signoff_environment():
                                "SIGNOFF_VDD": "1.08", "SIGNOFF_TRAMP": "1e-06"})
     assert setting.vddd == pytest.approx(1.08)
     assert float(setting.get("tramp")) == pytest.approx(1e-6)
+
+
+def test_static_inputs_and_held_code():
+    lines = rundeck.static_inputs(63)
+    assert "rt5 lt5 vddd 1k" in lines and "rt0 lt0 vddd 1k" in lines
+    assert "rt5 lt5 0 1k" in rundeck.static_inputs(0)
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "/tmp", "SIGNOFF_VDD": "1.2"}
+    assert rundeck.held_code(rundeck.Setting(environment)) == 32
+    assert rundeck.held_code(rundeck.Setting(environment | {"SIGNOFF_TRIM": "63"})) == 63
+    with pytest.raises(MeasureError):
+        rundeck.held_code(rundeck.Setting(environment | {"SIGNOFF_TRIM": "64"}))
