@@ -6,17 +6,17 @@ ORTAB trim DAC code sweep, tt 27 C 1.2 V
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 * ibias follows the core's vbn leg (PTAT, 1 uA at tt), vld is the core's
-* ld1 and gmin its input-pair gm, all at the same corner:
-* ss -20 C 1.08 V: ibias 0.77u, vld 0.357, gmin 30.4u
-* ff 85 C 1.32 V: ibias 1.31u, vld 0.31, gmin 34.6u
-.param vsup=1.2 ibias=1u vld=0.33 gmin=32.5u
+* ld1, gmin its input-pair gm, vgate its vg and vd1 its na, all at the same corner:
+* ss -20 C 1.08 V: ibias 0.77u, vld 0.357, gmin 30.4u, vgate 0.533, vd1 0.339
+* ff 85 C 1.32 V: ibias 1.31u, vld 0.31, gmin 34.6u, vgate 0.852, vd1 0.210
+.param vsup=1.2 ibias=1u vld=0.33 gmin=32.5u vgate=0.690 vd1=0.280
 .csparam vsup={vsup} ibias={ibias} vld={vld} gmin={gmin}
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../cells/ortab_trimdac.spice
 
 * Block under test
-x1 vdda vssa vbn cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0 ortab_trimdac
+x1 vdda vssa vg vbn na cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0 ortab_trimdac
 
 * Logic boundary: kit buffers on vddd
 xb5 trim5 d5 vddd 0 sg13g2_buf_1
@@ -37,6 +37,10 @@ vdc dc 0 0
 * vbn: the core's own bias device
 ibn 0 vbn {ibias}
 xmnb vbn vbn 0 0 sg13_lv_nmos w=2u l=4u ng=1
+
+* vg and na of the running core, for the unit's reference
+vvg vg 0 {vgate}
+vna na 0 {vd1}
 
 * ld1/ld2 held at the first stage's operating point
 vh1 h1 0 {vld}

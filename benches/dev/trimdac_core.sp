@@ -15,7 +15,7 @@ ORTAB trim DAC in the core, offset per code, tt 27 C 1.2 V
 * Core in RUN: inp tied to nb and s2in to ld2 directly, DAC on ld1/ld2
 x1 vdd 0 vg ld2 nb na nb ld1 ld2 vbn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ortab_core
-x2 vdd 0 vbn cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0 ortab_trimdac
+x2 vdd 0 vg vbn na cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0 ortab_trimdac
 
 * Logic boundary: kit buffers on vddd
 xb5 trim5 d5 vdd 0 sg13g2_buf_1
