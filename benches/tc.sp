@@ -3,16 +3,30 @@ ORTAB temperature coefficient at the default PTAT code
 .include sar_replay.inc
 
 .control
-* Hold the code found at the corner's temperature, sweep -20 to 85 C
-dc temp -20 85 5
-let vref_max = vecmax(v(vref))
-let vref_min = vecmin(v(vref))
-let tc_ppm = (vref_max - vref_min) / (mean(v(vref)) * 105) * 1e6
+* Hold the code found at the corner's temperature, sweep from 27 C to -20 C and to 85 C
+* Each sweep starts at 27 C, where the replay's operating points converge, and carries its solution
+* along: a fresh operating point at -20 C can lose source stepping on some dies.
+dc temp 27 -20 -4.7
+let cold_max = vecmax(v(vref))
+let cold_min = vecmin(v(vref))
+let cold_sum = mean(v(vref)) * length(v(vref))
+let cold_count = length(v(vref))
+let cold_held = vecmax(abs(v(xip.xtop.nb) - v(xip.xtop.na)))
+set cold_max = "$&cold_max"
+set cold_min = "$&cold_min"
+set cold_sum = "$&cold_sum"
+set cold_count = "$&cold_count"
+set cold_held = "$&cold_held"
+dc temp 27 85 5.8
+let vref_max = max(vecmax(v(vref)), $cold_max)
+let vref_min = min(vecmin(v(vref)), $cold_min)
+let vref_mean = (mean(v(vref)) * length(v(vref)) + $cold_sum) / (length(v(vref)) + $cold_count)
+let tc_ppm = (vref_max - vref_min) / (vref_mean * 105) * 1e6
 let vref_span_mv = (vref_max - vref_min) * 1000
 print tc_ppm vref_span_mv
 
 * Op-amp input error over the sweep, the code held
-let held_offset_mv = vecmax(abs(v(xip.xtop.nb) - v(xip.xtop.na))) * 1000
+let held_offset_mv = max(vecmax(abs(v(xip.xtop.nb) - v(xip.xtop.na))), $cold_held) * 1000
 print held_offset_mv
 .endc
 .end
