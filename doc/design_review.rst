@@ -137,3 +137,81 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        each): the search at 0.88 V ended one code lower in 11 of 30 samples, and the Vref sigma
        during it was 9.5 mV against 1.7 mV at 1.08 V. The ss_cold corners of ``function`` run CAL
        at 1.08 V, the lowest supply the rule allows.
+   * - V1
+     - The trim unit was a fixed fraction of the PTAT core current, so its input-referred step grew
+       about as T while the pair's ΔVt does not. Seed 21 at tt (code 20) gave 99.5 ppm/C against
+       64.1 ppm/C for the nominal die, and 0.443 mV of input error over -20 to 85 C with its code
+       held.
+     - major
+     - The unit now comes from ``ortab_trimref``: V_D1 over R_Y (an OTA on ``na`` and a follower
+       onto 280 kOhm of rppd) plus a PTAT share from ``vbn``, summed and copied 1/21 into the unit
+       diode, so that the unit times R1 holds over temperature. The PTAT share was fitted on the
+       landed core for a flat step at tt. T1 to T5 give the details.
+     - Project rows ``tc_samples`` (at most 200 ppm/C) and ``held_offset`` (stretch, 1 mV) on 30
+       seeds at tt. Before: worst 99.5 ppm/C (seed 21), nominal 64.1, held error 0.443 mV. After:
+       worst 72.3 ppm/C (seed 16), nominal 65.1, so 7.2 ppm/C apart; seed 21 69.7 ppm/C; held
+       error 0.168 mV (seed 29). ``trimref`` step at -20, 27 and 85 C: 128.8, 128.6, 127.8 uV at
+       tt.
+   * - V2
+     - ngspice turns an operating point that iteration and source stepping cannot find into a
+       transient from zero (optran) and reports no error, so a DC replay can print a false residual
+       or sigma.
+     - major
+     - The fallback is switched off for every ngspice run that signoff starts, decks and command
+       benches alike (``optran 1 0 1 0 10u 0`` in the ``[spice]`` init of ``signoff/ortab.toml``).
+       Such an operating point is then an ngspice error, which voids the run, and no figure of it
+       is judged. The command benches also fail any log that shows the fallback, an unfinished
+       source stepping or no analysis (``benches/rundeck.py``). Nothing is recovered: ``tc``
+       instead sweeps out from 27 C, so that its operating points at -20 C follow on from a
+       converged one.
+     - ``tests/test_opfallback.py``: canned logs with and without the fallback, garbled and missing
+       logs, and ``tests/cases/op_fallback.sp``, which really falls back (it prints 0.797302 V where
+       the operating point is 0.797406 V) and fails with the project's settings. Before the
+       change, ``cal`` at ff_hot with vdd 1.08 V (30 seeds) took the code-63 operating point from
+       the fallback in all 30 seeds (``trim_half_range_mv`` 5.43 mV on seed 1) and failed seed 4
+       outright. With the fallback off, the first-cut circuit still converged in every CI-corner
+       DC bench (``noise``, ``tc`` with 30 seeds, ``tcbest``, ``line``, ``stab``, ``caltran``,
+       ``cal`` with 30 seeds, ``startup``, ``wake``) with the same figures as before.
+   * - T1
+     - With the unit diode kept at 0.5u/30u, ``vu`` falls to 74 mV (2.4 VT) at ff and 85 C, where
+       the sinks carry 17 % more than the diode, so the step still grew 12.9 % hot at ff.
+     - major
+     - Unit devices at 0.2u/96u (three 0.2u/32u in series), W/L 8 times lower: ``vu`` is 0.104 V
+       at ff 85 C on the first try at 4 times lower, and higher now.
+     - ``trimref`` step at -20, 27 and 85 C: ss_cold 132.8, 132.6, 131.3 uV; ff_hot 124.6,
+       124.2, 127.7 uV (2.9 % span, against 12.9 % in the review); tt 0.8 %.
+   * - T2
+     - The plan's a = 3.3 R1/R_Y came from a V_D1 slope of -0.66 mV/K; the landed core gives
+       -0.55 mV/K, so V_BG rose 2.5 % over the range.
+     - record
+     - a fitted on the landed circuit with the step itself as the target: ``xmpt`` 0.8u/4u on the
+       1 uA ``vbn`` leg (about 0.4 uA). The fit lands below the review's 2.76 R1/R_Y because it
+       also takes up R_Y's own TC (rppd at 170 ppm/K against about 7 ppm/K for R1 with its heads)
+       and the drop across the limit.
+     - ``trimref`` prints ``step_span_pct``: 0.79 % at tt, 1.10 % at ss_cold, 2.86 % at ff_hot.
+   * - T3
+     - In CAL the keeper's offset moves the core current, and only the PTAT share of the unit
+       follows it, so a correction found in CAL is off in RUN by about 0.6 of the current change.
+     - minor
+     - Carried in the residual budget; no change. The DC replay sees it.
+     - ``cal`` at tt, 30 seeds: worst residual 0.105 mV (0.109 mV before the revision).
+   * - T4
+     - The unit no longer scales with the core current, so a code at a range end gives the core a
+       second, unstable operating point near 4 % of its current; at zero core current a wide
+       follower still leaked 0.26 uA into R_Y at ff 85 C.
+     - minor
+     - An NMOS on ``vbn`` (6u/4u, three times the ``vbn`` diode) in series with R_Y limits the
+       CTAT share to a PTAT ceiling: at 17 mV across it the unit is unchanged at tt, and below a
+       third of the core current the whole unit scales with the core. At zero core current the
+       limit is off, so the DAC carries no current. Start-up and wake take the held code from the
+       run's parameter ``trim``.
+     - Before the limit, the code-63 operating point at tt and -20 C did not converge (source
+       stepping stalled at 0.79 V of supply); with it, it does. ``wake`` and ``startup`` at
+       ss_cold and ff_hot with codes 0 and 63: see the run below.
+   * - T5
+     - The follower's size sets the OTA's headroom, and the plan gave none.
+     - record
+     - Follower 40u/1u; OTA output device and follower print their margins.
+     - ``trimref`` at ss_cold: OTA output-side VSD 124 mV, follower VDS 286 mV, R_Y's top 4.3 mV
+       under ``na``. Loop of the OTA and follower (project rows): 74.2, 72.7 and 71.4 deg, gain
+       margin 35.9 to 37.6 dB, at ss_cold, tt and ff_hot.

@@ -70,3 +70,42 @@ from the zero-current state itself (the operating point holds vg at vdd, checked
 current at the start) and lets go; its row `wake_end` catches the planted inverted pull-down
 (82.7 % at tt), and the working circuit reaches the running state in 14.1 us at tt and 17.8 us at
 ss_cold (`signoff run` in CI, 2026-12-24).
+
+## Calibration replay at ff_hot and 1.08 V took an operating point from the transient fallback
+
+`signoff sim signoff/ortab.toml cal --corner ff_hot --at vdd=1.08 --samples 30` on the first cut
+printed figures for 29 of 30 seeds, but in every one the operating point at trim code 63 had
+failed source stepping and come from ngspice's transient fallback, which reports no error: seed 1
+read a trim half-range of 5.43 mV and an LSB of 179 uV. Seed 4 failed outright ("Transient op
+failed, timestep too small"). The fallback is a transient from zero that runs a fixed 10 us, so
+nothing says its end is an operating point. The configuration now switches it off for every
+ngspice run (design review V2), so such a point is an error and no figure of it is judged.
+
+## Operating point at a range end lost after the trim unit stopped following the core
+
+With the first version of the revised trim reference (V_D1 over R_Y, no limit), the operating
+point at code 63, tt and -20 C did not converge: source stepping stalled with the supply at
+0.79 V, where the core ran at a small fraction of its current while the unit's CTAT share stayed
+near 1 uA and pulled `ld2` to 0.10 V (a 0.8 V-supply state with the op-amp inputs 44 mV apart). It
+was the second operating point of design review T4 showing itself in the homotopy. An NMOS on
+`vbn` in series with R_Y now caps the CTAT share at three times the `vbn` leg, so the unit scales
+with the core below a third of its current; the same operating point then converged (a deck of
+the harness at tt, -20 C, run by hand), and so did every DC bench at the CI corners.
+
+## Fresh operating point at -20 C lost on one die
+
+`tc` on 30 seeds at tt, after the revision, failed on seed 4 alone: its sweep started with a fresh
+operating point at -20 C (code 34), where source stepping stalled with the supply at 0.28 V. The
+replay's operating points at 27 C had all converged on that die. `tc` now sweeps from 27 C down to
+-20 C and from 27 C up to 85 C, each point starting from the last, and all 30 seeds converged
+(worst 72.3 ppm/C).
+
+## Trim step still grew hot after the revised reference
+
+With the revised reference at the plan's PTAT share (about 0.6 uA) and the 0.5u/30u unit kept, a
+deck of the harness run by hand at tt gave a step of 132.3, 136.0 and 142.7 uV at -20, 32.5 and
+85 C (7.9 %). The unit diode's Vds is `vu`, near 2.4 VT at ff and 85 C, while the sinks sit at
+`ld`, so the sinks carried more than the diode hot (design review T1), and the share itself was
+too large. Units with 4 times lower W/L brought the span to 5.0 %, and a PTAT share refitted to
+about 0.4 uA to 0.05 %. The units went on to 8 times lower W/L (0.2u/96u) for ff; `trimref` then
+gives 0.8 % at tt and 2.9 % at ff_hot.
