@@ -176,8 +176,9 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - With the unit diode kept at 0.5u/30u, ``vu`` falls to 74 mV (2.4 VT) at ff and 85 C, where
        the sinks carry 17 % more than the diode, so the step still grew 12.9 % hot at ff.
      - major
-     - Unit devices at 0.2u/96u (three 0.2u/32u in series), W/L 8 times lower: ``vu`` is 0.104 V
-       at ff 85 C on the first try at 4 times lower, and higher now.
+     - Unit devices at 0.2u/96u (three 0.2u/32u in series), W/L 8 times lower: ``vu`` is
+       0.125 V (4.0 VT) at ff and 85 C, against 0.104 V with 4 times lower W/L (a deck of the
+       harness run by hand, nominal die).
      - ``trimref`` step at -20, 27 and 85 C: ss_cold 132.8, 132.6, 131.3 uV; ff_hot 124.6,
        124.2, 127.7 uV (2.9 % span, against 12.9 % in the review); tt 0.8 %.
    * - T2
@@ -206,8 +207,14 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        limit is off, so the DAC carries no current. Start-up and wake take the held code from the
        run's parameter ``trim``.
      - Before the limit, the code-63 operating point at tt and -20 C did not converge (source
-       stepping stalled at 0.79 V of supply); with it, it does. ``wake`` and ``startup`` at
-       ss_cold and ff_hot with codes 0 and 63: see the run below.
+       stepping stalled at 0.79 V of supply); with it, it does. ``signoff sim`` of ``wake`` and
+       ``startup`` at ss_cold and ff_hot with ``--at trim=0,63``: every run reaches the running
+       state, but later than at code 32. ``wake`` gives 30.5 and 32.9 us at ss_cold and 21.9 and
+       24.1 us at ff_hot (code 32: 17.7 and 12.3 us; the first cut at code 63: 25.4 and 14.1 us).
+       ``startup`` after a 1 us ramp gives 25.0 and 27.4 us at ss_cold and 16.5 and 18.5 us at
+       ff_hot (code 32: 4.4 and 3.9 us). Supply current at the start of ``wake``: 0.24 uA at
+       ff_hot, as at code 32, so the DAC adds nothing in the zero-current state. The start-up's
+       release threshold was not measured.
    * - T5
      - The follower's size sets the OTA's headroom, and the plan gave none.
      - record
