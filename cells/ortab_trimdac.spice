@@ -38,7 +38,7 @@ xmlim yb vbn vss vss sg13_lv_nmos w=6u l=4u ng=1
 
 * PTAT share from the vbn leg (about 1 uA, 2u/4u diode)
 * W sets a: fitted on the landed core for a flat step over -20 to 85 C at tt
-xmpt pc vbn vss vss sg13_lv_nmos w=0.8u l=4u ng=1
+xmpt pc vbn vss vss sg13_lv_nmos w=0.6u l=4u ng=1
 
 * Sum, 21 units of the 2u/8u mirror device, so the DAC's copy is 1/21
 xmpc pc pc vdd vdd sg13_lv_pmos w=42u l=8u ng=21
@@ -52,40 +52,39 @@ xref vdd vss vg vbn na fg fg pc ortab_trimref
 xmp2 vu pc vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 
 * Unit diode, 32 units
-* A unit is three 0.2u/32u in series on one gate (0.2u/96u, near 2 nA).
-* The diode runs at Vds = vu, the sinks at ld. The low W/L holds vu near
-* 4 VT at ff 85 C, so the sinks copy the diode within a few % at every
-* corner and temperature; at 0.5u/30u vu fell to 2.4 VT there and the
-* sinks ran 17 % above the diode, which made the step grow hot.
-* 19 um2 holds sigma(I)/I under 3 % a unit; 0.2u of drain keeps ld near
-* 0.2 fF a unit.
-xmua vu vu mua vss sg13_lv_nmos w=6.4u l=32u ng=32
-xmub mua vu mub vss sg13_lv_nmos w=6.4u l=32u ng=32
-xmuc mub vu vss vss sg13_lv_nmos w=6.4u l=32u ng=32
+* A unit is three 0.5u/10u in series on one gate (0.5u/30u, near 2 nA).
+* The diode runs at Vds = vu, the sinks at ld. The low W/L lifts vu to
+* 0.16 V at tt (84 mV at ff 85 C), so the copy is 3 % high at tt and 14 %
+* at ff 85 C, where a 0.1 W/L unit would leave vu near VT.
+* 15 um2 holds sigma(I)/I near 3 % a unit; 0.5u of drain keeps ld near
+* 0.35 fF a unit.
+xmua vu vu mua vss sg13_lv_nmos w=16u l=10u ng=32
+xmub mua vu mub vss sg13_lv_nmos w=16u l=10u ng=32
+xmuc mub vu vss vss sg13_lv_nmos w=16u l=10u ng=32
 
 * Binary sinks, bit k = 2^k units
-xms0a s0 vu m0a vss sg13_lv_nmos w=0.2u l=32u ng=1
-xms0b m0a vu m0b vss sg13_lv_nmos w=0.2u l=32u ng=1
-xms0c m0b vu vss vss sg13_lv_nmos w=0.2u l=32u ng=1
-xms1a s1 vu m1a vss sg13_lv_nmos w=0.4u l=32u ng=2
-xms1b m1a vu m1b vss sg13_lv_nmos w=0.4u l=32u ng=2
-xms1c m1b vu vss vss sg13_lv_nmos w=0.4u l=32u ng=2
-xms2a s2 vu m2a vss sg13_lv_nmos w=0.8u l=32u ng=4
-xms2b m2a vu m2b vss sg13_lv_nmos w=0.8u l=32u ng=4
-xms2c m2b vu vss vss sg13_lv_nmos w=0.8u l=32u ng=4
-xms3a s3 vu m3a vss sg13_lv_nmos w=1.6u l=32u ng=8
-xms3b m3a vu m3b vss sg13_lv_nmos w=1.6u l=32u ng=8
-xms3c m3b vu vss vss sg13_lv_nmos w=1.6u l=32u ng=8
-xms4a s4 vu m4a vss sg13_lv_nmos w=3.2u l=32u ng=16
-xms4b m4a vu m4b vss sg13_lv_nmos w=3.2u l=32u ng=16
-xms4c m4b vu vss vss sg13_lv_nmos w=3.2u l=32u ng=16
-xms5a s5 vu m5a vss sg13_lv_nmos w=6.4u l=32u ng=32
-xms5b m5a vu m5b vss sg13_lv_nmos w=6.4u l=32u ng=32
-xms5c m5b vu vss vss sg13_lv_nmos w=6.4u l=32u ng=32
+xms0a s0 vu m0a vss sg13_lv_nmos w=0.5u l=10u ng=1
+xms0b m0a vu m0b vss sg13_lv_nmos w=0.5u l=10u ng=1
+xms0c m0b vu vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+xms1a s1 vu m1a vss sg13_lv_nmos w=1u l=10u ng=2
+xms1b m1a vu m1b vss sg13_lv_nmos w=1u l=10u ng=2
+xms1c m1b vu vss vss sg13_lv_nmos w=1u l=10u ng=2
+xms2a s2 vu m2a vss sg13_lv_nmos w=2u l=10u ng=4
+xms2b m2a vu m2b vss sg13_lv_nmos w=2u l=10u ng=4
+xms2c m2b vu vss vss sg13_lv_nmos w=2u l=10u ng=4
+xms3a s3 vu m3a vss sg13_lv_nmos w=4u l=10u ng=8
+xms3b m3a vu m3b vss sg13_lv_nmos w=4u l=10u ng=8
+xms3c m3b vu vss vss sg13_lv_nmos w=4u l=10u ng=8
+xms4a s4 vu m4a vss sg13_lv_nmos w=8u l=10u ng=16
+xms4b m4a vu m4b vss sg13_lv_nmos w=8u l=10u ng=16
+xms4c m4b vu vss vss sg13_lv_nmos w=8u l=10u ng=16
+xms5a s5 vu m5a vss sg13_lv_nmos w=16u l=10u ng=32
+xms5b m5a vu m5b vss sg13_lv_nmos w=16u l=10u ng=32
+xms5c m5b vu vss vss sg13_lv_nmos w=16u l=10u ng=32
 * half-LSB unit: one unit sunk from ld2 alone is half a differential step
-xmsha sh vu mha vss sg13_lv_nmos w=0.2u l=32u ng=1
-xmshb mha vu mhb vss sg13_lv_nmos w=0.2u l=32u ng=1
-xmshc mhb vu vss vss sg13_lv_nmos w=0.2u l=32u ng=1
+xmsha sh vu mha vss sg13_lv_nmos w=0.5u l=10u ng=1
+xmshb mha vu mhb vss sg13_lv_nmos w=0.5u l=10u ng=1
+xmshc mhb vu vss vss sg13_lv_nmos w=0.5u l=10u ng=1
 
 * Bit complements on vdd
 * small static gates, their only load is one switch gate
