@@ -46,7 +46,7 @@ xmpc pc pc vdd vdd sg13_lv_pmos w=42u l=8u ng=21
 
 .subckt ortab_trimdac vdd vss vg vbn na cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0
 
-* Reference, about 65 nA at tt 27 C
+* Reference, about 62 nA at tt 27 C
 xref vdd vss vg vbn na fg fg pc ortab_trimref
 * 2u/8u, 16 um2: sigma(Vt) near 0.55 mV, long L for the unequal Vds against pc
 xmp2 vu pc vdd vdd sg13_lv_pmos w=2u l=8u ng=1

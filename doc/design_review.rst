@@ -146,11 +146,11 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - The unit now comes from ``ortab_trimref``: V_D1 over R_Y (an OTA on ``na`` and a follower
        onto 280 kOhm of rppd) plus a PTAT share from ``vbn``, summed and copied 1/21 into the unit
        diode, so that the unit times R1 holds over temperature. The PTAT share was fitted on the
-       landed core for a flat step at tt. T1 to T5 give the details.
+       landed core for a flat step at tt. T1 to T5 give the details; T1 stays open at ff.
      - Project rows ``tc_samples`` (at most 200 ppm/C) and ``held_offset`` (stretch, 1 mV) on 30
        seeds at tt. Before: worst 99.5 ppm/C (seed 21), nominal 64.1, held error 0.443 mV. After:
-       worst 72.3 ppm/C (seed 16), nominal 65.1, so 7.2 ppm/C apart; seed 21 69.7 ppm/C; held
-       error 0.168 mV (seed 29). ``trimref`` step at -20, 27 and 85 C: 128.8, 128.6, 127.8 uV at
+       worst 71.9 ppm/C (seed 16), nominal 65.2, so 6.8 ppm/C apart; seed 21 68.8 ppm/C; held
+       error 0.151 mV (seed 29). ``trimref`` step at -20, 27 and 85 C: 123.4, 122.2, 123.4 uV at
        tt.
    * - V2
      - ngspice turns an operating point that iteration and source stepping cannot find into a
@@ -174,28 +174,30 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        ``cal`` with 30 seeds, ``startup``, ``wake``) with the same figures as before.
    * - T1
      - With the unit diode kept at 0.5u/30u, ``vu`` falls to 74 mV (2.4 VT) at ff and 85 C, where
-       the sinks carry 17 % more than the diode, so the step still grew 12.9 % hot at ff.
+       the sinks carry 17 % more than the diode, so the step still grows about 13 % hot at ff.
      - major
-     - Unit devices at 0.2u/96u (three 0.2u/32u in series), W/L 8 times lower: ``vu`` is
-       0.125 V (4.0 VT) at ff and 85 C, against 0.104 V with 4 times lower W/L (a deck of the
-       harness run by hand, nominal die).
-     - ``trimref`` step at -20, 27 and 85 C: ss_cold 132.8, 132.6, 131.3 uV; ff_hot 124.6,
-       124.2, 127.7 uV (2.9 % span, against 12.9 % in the review); tt 0.8 %.
+     - Not fixed. Units with 8 times lower W/L (0.2u/96u) held ``vu`` at 0.125 V (4.0 VT) and the
+       span at ff_hot to 2.9 %, but they broke the CAL transient at ss_cold (timestep too small at
+       a code step), and 4 times lower broke an operating point there (doc/failures.md). They were
+       taken out. A cascode that sets the diode stack's Vds apart from ``vu`` is the fix left, and
+       it is on the pending list (``trim_unit_ff``).
+     - ``trimref`` step at -20, 27 and 85 C: ff_hot 119.9, 119.3, 131.1 uV (9.9 %); tt 123.4,
+       122.2, 123.4 uV (1.0 %); ss_cold 127.1, 125.8, 123.8 uV (2.7 %).
    * - T2
      - The plan's a = 3.3 R1/R_Y came from a V_D1 slope of -0.66 mV/K; the landed core gives
        -0.55 mV/K, so V_BG rose 2.5 % over the range.
      - record
-     - a fitted on the landed circuit with the step itself as the target: ``xmpt`` 0.8u/4u on the
-       1 uA ``vbn`` leg (about 0.4 uA). The fit lands below the review's 2.76 R1/R_Y because it
-       also takes up R_Y's own TC (rppd at 170 ppm/K against about 7 ppm/K for R1 with its heads)
-       and the drop across the limit.
-     - ``trimref`` prints ``step_span_pct``: 0.79 % at tt, 1.10 % at ss_cold, 2.86 % at ff_hot.
+     - a fitted on the landed circuit with the step itself as the target: ``xmpt`` 0.6u/4u on the
+       1 uA ``vbn`` leg, about 0.3 uA. The fit lands below the review's 2.76 R1/R_Y because it also
+       takes up the unit diode's Vds effect at tt, R_Y's own TC (rppd at 170 ppm/K against about
+       7 ppm/K for R1 with its heads) and the drop across the limit.
+     - ``trimref`` prints ``step_span_pct``: 1.0 % at tt (123.4 and 123.4 uV at -20 and 85 C).
    * - T3
      - In CAL the keeper's offset moves the core current, and only the PTAT share of the unit
        follows it, so a correction found in CAL is off in RUN by about 0.6 of the current change.
      - minor
      - Carried in the residual budget; no change. The DC replay sees it.
-     - ``cal`` at tt, 30 seeds: worst residual 0.105 mV (0.109 mV before the revision).
+     - ``cal`` at tt, 30 seeds: worst residual 0.091 mV (0.109 mV before the revision).
    * - T4
      - The unit no longer scales with the core current, so a code at a range end gives the core a
        second, unstable operating point near 4 % of its current; at zero core current a wide
@@ -209,16 +211,15 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - Before the limit, the code-63 operating point at tt and -20 C did not converge (source
        stepping stalled at 0.79 V of supply); with it, it does. ``signoff sim`` of ``wake`` and
        ``startup`` at ss_cold and ff_hot with ``--at trim=0,63``: every run reaches the running
-       state, but later than at code 32. ``wake`` gives 30.5 and 32.9 us at ss_cold and 21.9 and
-       24.1 us at ff_hot (code 32: 17.7 and 12.3 us; the first cut at code 63: 25.4 and 14.1 us).
-       ``startup`` after a 1 us ramp gives 25.0 and 27.4 us at ss_cold and 16.5 and 18.5 us at
-       ff_hot (code 32: 4.4 and 3.9 us). Supply current at the start of ``wake``: 0.24 uA at
-       ff_hot, as at code 32, so the DAC adds nothing in the zero-current state. The start-up's
-       release threshold was not measured.
+       state. ``wake`` gives 19.6 and 16.2 us at ss_cold and 12.5 and 12.3 us at ff_hot (code
+       32: 17.8 and 12.2 us). ``startup`` after a 1 us ramp gives 12.9 and 13.7 us at ss_cold and
+       2.5 and 6.0 us at ff_hot (code 32: 4.4 and 3.9 us). Supply current at the start of
+       ``wake``: 0.24 uA at ff_hot, as at code 32, so the DAC adds nothing in the zero-current
+       state. The start-up's release threshold was not measured (pending).
    * - T5
      - The follower's size sets the OTA's headroom, and the plan gave none.
      - record
      - Follower 40u/1u; OTA output device and follower print their margins.
-     - ``trimref`` at ss_cold: OTA output-side VSD 124 mV, follower VDS 286 mV, R_Y's top 4.3 mV
+     - ``trimref`` at ss_cold: OTA output-side VSD 124 mV, follower VDS 289 mV, R_Y's top 4.3 mV
        under ``na``. Loop of the OTA and follower (project rows): 74.2, 72.7 and 71.4 deg, gain
        margin 35.9 to 37.6 dB, at ss_cold, tt and ff_hot.

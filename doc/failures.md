@@ -94,7 +94,7 @@ the harness at tt, -20 C, run by hand), and so did every DC bench at the CI corn
 
 ## Fresh operating point at -20 C lost on one die
 
-`tc` on 30 seeds at tt, after the revision, failed on seed 4 alone: its sweep started with a fresh
+`tc` on 30 seeds at tt, after the revision (units then at 0.2u/96u), failed on seed 4 alone: its sweep started with a fresh
 operating point at -20 C (code 34), where source stepping stalled with the supply at 0.28 V. The
 replay's operating points at 27 C had all converged on that die. `tc` now sweeps from 27 C down to
 -20 C and from 27 C up to 85 C, each point starting from the last, and all 30 seeds converged
@@ -105,7 +105,31 @@ replay's operating points at 27 C had all converged on that die. `tc` now sweeps
 With the revised reference at the plan's PTAT share (about 0.6 uA) and the 0.5u/30u unit kept, a
 deck of the harness run by hand at tt gave a step of 132.3, 136.0 and 142.7 uV at -20, 32.5 and
 85 C (7.9 %). The unit diode's Vds is `vu`, near 2.4 VT at ff and 85 C, while the sinks sit at
-`ld`, so the sinks carried more than the diode hot (design review T1), and the share itself was
-too large. Units with 4 times lower W/L brought the span to 5.0 %, and a PTAT share refitted to
-about 0.4 uA to 0.05 %. The units went on to 8 times lower W/L (0.2u/96u) for ff; `trimref` then
-gives 0.8 % at tt and 2.9 % at ff_hot.
+`ld`, so the sinks carry more than the diode hot (design review T1), and the share itself was too
+large. Units with 4 and 8 times lower W/L lifted `vu` at ff and 85 C to 0.104 V and 0.125 V, and
+with the share refitted `trimref` gave a span of 0.8 % at tt and 2.9 % at ff_hot. They were taken
+out again (next entry). With the 0.5u/30u unit and the share refitted to 0.6u/4u the span is
+1.0 % at tt and 9.9 % at ff_hot, where T1 stays open.
+
+## CAL transient at ss_cold broken by the longer trim units
+
+With the units at 0.2u/96u (three 0.2u/32u in series), `caltran` at ss_cold (`pytest tests`)
+stopped at 50 us, the code step after the first decision, with "Timestep too small ... trouble
+with node xip.xtop.na". Trials in copies of the project, `caltran` at ss_cold each: without the
+OTA's compensation MIM it stopped at 80 us; with six 0.2u/16u in series it stopped at 80 us
+(node xip.xtop.xcore.tail); with 0.25u/60u units the replay's operating point did not converge;
+with the 0.5u/30u units and the rest of the revision it ran through. The longer units also slowed
+`wake` at codes 0 and 63 to 30.5 and 32.9 us at ss_cold (19.6 and 16.2 us with the 0.5u/30u
+units), through the larger gate load on `vu`. The units are back at 0.5u/30u. The cause of the
+transient failure inside the long narrow devices was not found.
+
+## CAL transient at ss_cold decides one code against the DC replay
+
+After the revision, `caltran` at ss_cold (`pytest tests`) runs through but reports one wrong
+decision: at code 32, one code above the replay's threshold, the comparator keeps the trial. The
+replay puts that code only 0.05 LSB past the threshold (`ld2` - `s2in` = -0.50 mV at code 32),
+because the nominal die's raw offset of -0.071 mV with the half-LSB unit lands almost on a code
+boundary; in the first cut it sat 0.14 LSB away. The transient's decisions lie a fraction of an
+LSB from the DC replay's (design review R11), so a die this close to a threshold can go either way,
+and the residual it leaves is under one LSB. The bench takes the codes either side of the
+threshold as half an LSB from it, which is not so here; it is on the pending list.
