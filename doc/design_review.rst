@@ -171,7 +171,9 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        the fallback in all 30 seeds (``trim_half_range_mv`` 5.43 mV on seed 1) and failed seed 4
        outright. With the fallback off, the first-cut circuit still converged in every CI-corner
        DC bench (``noise``, ``tc`` with 30 seeds, ``tcbest``, ``line``, ``stab``, ``caltran``,
-       ``cal`` with 30 seeds, ``startup``, ``wake``) with the same figures as before.
+       ``cal`` with 30 seeds, ``startup``, ``wake``) with the same figures as before. After the
+       trim revision the same crossing calibrates every seed (residual 0.039 mV on seed 1) but
+       the code-0 operating point of the trim range fails, so each run is void (pending).
    * - T1
      - With the unit diode kept at 0.5u/30u, ``vu`` falls to 74 mV (2.4 VT) at ff and 85 C, where
        the sinks carry 17 % more than the diode, so the step still grows about 13 % hot at ff.
