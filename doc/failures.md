@@ -97,3 +97,66 @@ operating point, which is no equilibrium. The dummies are now tied to vss, and t
 points of `corestab` converge by source stepping at all three corners (phase margin 97.6 to
 99.1 deg). Each later `ac` repeats the operating point from scratch, so the benches that run
 several analyses on the drawn core also start Newton near the running state with `.nodeset`.
+
+## Calibration replay at ff_hot and 1.08 V took an operating point from the transient fallback
+
+`signoff sim signoff/ortab.toml cal --corner ff_hot --at vdd=1.08 --samples 30` on the first cut
+printed figures for 29 of 30 seeds, but in every one the operating point at trim code 63 had
+failed source stepping and come from ngspice's transient fallback, which reports no error: seed 1
+read a trim half-range of 5.43 mV and an LSB of 179 uV. Seed 4 failed outright ("Transient op
+failed, timestep too small"). The fallback is a transient from zero that runs a fixed 10 us, so
+nothing says its end is an operating point. The configuration now switches it off for every
+ngspice run (design review V2), so such a point is an error and no figure of it is judged.
+
+## Operating point at a range end lost after the trim unit stopped following the core
+
+With the first version of the revised trim reference (V_D1 over R_Y, no limit), the operating
+point at code 63, tt and -20 C did not converge: source stepping stalled with the supply at
+0.79 V, where the core ran at a small fraction of its current while the unit's CTAT share stayed
+near 1 uA and pulled `ld2` to 0.10 V (a 0.8 V-supply state with the op-amp inputs 44 mV apart). It
+was the second operating point of design review T4 showing itself in the homotopy. An NMOS on
+`vbn` in series with R_Y now caps the CTAT share at three times the `vbn` leg, so the unit scales
+with the core below a third of its current; the same operating point then converged (a deck of
+the harness at tt, -20 C, run by hand), and so did every DC bench at the CI corners.
+
+## Fresh operating point at -20 C lost on one die
+
+`tc` on 30 seeds at tt, after the revision (units then at 0.2u/96u), failed on seed 4 alone: its sweep started with a fresh
+operating point at -20 C (code 34), where source stepping stalled with the supply at 0.28 V. The
+replay's operating points at 27 C had all converged on that die. `tc` now sweeps from 27 C down to
+-20 C and from 27 C up to 85 C, each point starting from the last, and all 30 seeds converged
+(worst 72.3 ppm/C).
+
+## Trim step still grew hot after the revised reference
+
+With the revised reference at the plan's PTAT share (about 0.6 uA) and the 0.5u/30u unit kept, a
+deck of the harness run by hand at tt gave a step of 132.3, 136.0 and 142.7 uV at -20, 32.5 and
+85 C (7.9 %). The unit diode's Vds is `vu`, near 2.4 VT at ff and 85 C, while the sinks sit at
+`ld`, so the sinks carry more than the diode hot (design review T1), and the share itself was too
+large. Units with 4 and 8 times lower W/L lifted `vu` at ff and 85 C to 0.104 V and 0.125 V, and
+with the share refitted `trimref` gave a span of 0.8 % at tt and 2.9 % at ff_hot. They were taken
+out again (next entry). With the 0.5u/30u unit and the share refitted to 0.6u/4u the span is
+1.0 % at tt and 9.9 % at ff_hot, where T1 stays open.
+
+## CAL transient at ss_cold broken by the longer trim units
+
+With the units at 0.2u/96u (three 0.2u/32u in series), `caltran` at ss_cold (`pytest tests`)
+stopped at 50 us, the code step after the first decision, with "Timestep too small ... trouble
+with node xip.xtop.na". Trials in copies of the project, `caltran` at ss_cold each: without the
+OTA's compensation MIM it stopped at 80 us; with six 0.2u/16u in series it stopped at 80 us
+(node xip.xtop.xcore.tail); with 0.25u/60u units the replay's operating point did not converge;
+with the 0.5u/30u units and the rest of the revision it ran through. The longer units also slowed
+`wake` at codes 0 and 63 to 30.5 and 32.9 us at ss_cold (19.6 and 16.2 us with the 0.5u/30u
+units), through the larger gate load on `vu`. The units are back at 0.5u/30u. The cause of the
+transient failure inside the long narrow devices was not found.
+
+## CAL transient at ss_cold decides one code against the DC replay
+
+After the revision, `caltran` at ss_cold (`pytest tests`) runs through but reports one wrong
+decision: at code 32, one code above the replay's threshold, the comparator keeps the trial. The
+replay puts that code only 0.05 LSB past the threshold (`ld2` - `s2in` = -0.50 mV at code 32),
+because the nominal die's raw offset of -0.071 mV with the half-LSB unit lands almost on a code
+boundary; in the first cut it sat 0.14 LSB away. The transient's decisions lie a fraction of an
+LSB from the DC replay's (design review R11), so a die this close to a threshold can go either way,
+and the residual it leaves is under one LSB. The bench takes the codes either side of the
+threshold as half an LSB from it, which is not so here; it is on the pending list.
