@@ -6,8 +6,8 @@
 * one net in the DAC; they are ports only so that a bench can break the loop between them.
 
 * OTA, na against the top of R_Y
-* tail 1.44u/6u, a tenth of the first stage's tail on the same vg: 0.3 uA, off with the core
-xmot ot vg vdd vdd sg13_lv_pmos w=1.44u l=6u ng=1
+* tail 2.16u/6u, a tenth of the first stage's tail (21.6u/6u) on the same vg: 0.3 uA, off with the core
+xmot ot vg vdd vdd sg13_lv_pmos w=2.16u l=6u ng=1
 * 10u/2u in weak inversion; its offset (about 0.9 mV on 0.28 V) only scales the unit
 xmoa od na ot ot sg13_lv_pmos w=10u l=2u ng=2
 xmob out ry ot ot sg13_lv_pmos w=10u l=2u ng=2
