@@ -15,6 +15,11 @@
 xip vdd vddd 0 vref clk rst_n ready p4 p3 p2 p1 p0
 + lclk lrst_n lcmp lcal leq lsl_en lt5 lt4 lt3 lt2 lt1 lt0 lready ortab_ip
 
+* Start Newton near the running state: every analysis repeats the operating point from zero, and
+* on the drawn core source stepping alone can fail
+.nodeset v(xip.xtop.vg)={vdd - 0.48} v(xip.xtop.na)=0.27 v(xip.xtop.nb)=0.27
++ v(xip.xtop.ld1)=0.33 v(xip.xtop.ld2)=0.33 v(xip.xtop.s2in)=0.33
+
 * Supplies and the 10 pF load
 vdd vdd 0 dc {vdd}
 vddd vddd 0 dc {vddd}
