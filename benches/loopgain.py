@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase and gain margins from the stab bench's Tian probe runs."""
+"""Phase and gain margins, and the reference loop's gain at DC, from the stab bench's Tian probe runs."""
 
 import os
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, margins, read_columns, tian_loop_gain  # noqa: E402
+from measure import MeasureError, dc_gain_db, margins, read_columns, tian_loop_gain  # noqa: E402
 
 # file written by the deck: the figures printed from it
 LOOPS = {
@@ -17,12 +17,16 @@ LOOPS = {
 }
 
 
-def loop_margins(path):
+def loop_gain(path):
     table = read_columns(path, 9)
     frequency = table[:, 0]
     v1, i1 = table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
     v2, i2 = table[:, 5] + 1j * table[:, 6], table[:, 7] + 1j * table[:, 8]
-    return margins(frequency, tian_loop_gain(v1, i1, v2, i2))
+    return frequency, tian_loop_gain(v1, i1, v2, i2)
+
+
+def loop_margins(path):
+    return margins(*loop_gain(path))
 
 
 def main(argv=None):
@@ -37,6 +41,14 @@ def main(argv=None):
             return 1
         for figure, value in zip(figures, values):
             print(f"{figure} = {value:.4g}")
+
+    # Gain of the reference loop at DC, with the 10 pF load
+    try:
+        level = dc_gain_db(*loop_gain(folder / "stab_run.txt"))
+    except MeasureError as error:
+        print(f"Error: stab_run.txt: {error}")
+        return 1
+    print(f"dc_gain_db = {level:.4g}")
     return 0
 
 

@@ -126,6 +126,23 @@ def margins(frequency, gain):
     return float(phase_margin), float(gain_margin), float(crossover)
 
 
+def dc_gain_db(frequency, gain, flat_db=0.5):
+    """|T| at the lowest frequency, in dB, once T is flat over the decade above it."""
+    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequency column must rise")
+    if gain[0].real <= 0:
+        raise MeasureError("the loop gain starts negative: the probe is the wrong way round or the loop is positive")
+    decade = np.flatnonzero(frequency >= 10 * frequency[0])
+    if not len(decade):
+        raise MeasureError("the sweep covers less than a decade")
+    level = 20 * math.log10(abs(gain[0]))
+    droop = level - 20 * math.log10(abs(gain[decade[0]]))
+    if abs(droop) > flat_db:
+        raise MeasureError(f"the loop gain moves {droop:.2f} dB over the first decade: the sweep starts above its first pole")
+    return float(level)
+
+
 def two_pole(frequency, dc_gain, pole1, pole2):
     """T(f) = A0 / ((1 + jf/p1)(1 + jf/p2)), for tests and hand checks."""
     return [dc_gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2)) for f in frequency]

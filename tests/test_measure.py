@@ -110,6 +110,23 @@ def test_margins_refuses_a_positive_loop_and_a_short_sweep():
         m.margins(frequency[:40], m.two_pole(frequency[:40], 2000, 1e3, 300e3))
 
 
+def test_dc_gain_of_a_two_pole_loop():
+    frequency = np.logspace(1, 8, 561)
+    # 2000 is 66.02 dB; 500 (a factor of 4 lower) is 53.98 dB
+    assert m.dc_gain_db(frequency, m.two_pole(frequency, 2000, 1e3, 300e3)) == pytest.approx(66.02, abs=0.01)
+    assert m.dc_gain_db(frequency, m.two_pole(frequency, 500, 1e3, 300e3)) == pytest.approx(53.98, abs=0.01)
+
+
+def test_dc_gain_refuses_a_sweep_above_the_first_pole_and_a_positive_loop():
+    frequency = np.logspace(1, 8, 561)
+    with pytest.raises(m.MeasureError):
+        m.dc_gain_db(frequency, m.two_pole(frequency, 2000, 20.0, 300e3))
+    with pytest.raises(m.MeasureError):
+        m.dc_gain_db(frequency, -np.array(m.two_pole(frequency, 2000, 1e3, 300e3)))
+    with pytest.raises(m.MeasureError):
+        m.dc_gain_db(frequency[:20], m.two_pole(frequency[:20], 2000, 1e3, 300e3))
+
+
 def test_tian_probe_on_a_known_loop(tmp_path):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is needed for this test")
@@ -121,6 +138,10 @@ def test_tian_probe_on_a_known_loop(tmp_path):
     print(f"Tian PM {phase_margin:.2f} deg, expected {expected:.2f}; crossover {crossover:.4g} Hz")
     assert phase_margin == pytest.approx(expected, abs=1.0)
     assert crossover == pytest.approx(746e3, rel=0.02)
+    # A0 = 100 * 20 * 1 = 2000, 66.02 dB
+    level = m.dc_gain_db(*loopgain.loop_gain(tmp_path / "loop_two_pole.txt"))
+    print(f"Tian DC gain {level:.3f} dB, expected 66.02 dB")
+    assert level == pytest.approx(66.02, abs=0.05)
 
 
 def test_garbled_loop_file_fails(tmp_path):
