@@ -7,7 +7,7 @@ MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 CORNERS := tt ss ff
 
-.PHONY: all netlists check-netlists char test pending signoff agreement check run clean
+.PHONY: all netlists check-netlists char test pending signoff agreement check run crossings clean
 
 all: logic netlists
 
@@ -61,6 +61,16 @@ agreement:
 
 # Everything that CI runs
 check: all check-netlists char test pending signoff agreement
+
+# Each block's shortest bench at the crossings of the ranges, outside CI: doc/crossings.md.
+# A miss there does not stop the target, so that the page lists it
+crossings:
+	mkdir -p $(BUILD)
+	date +%s > $(BUILD)/crossings.start
+	-signoff run crossings/ortab_crossings.toml -j 2
+	-signoff sim crossings/ortab_crossings.toml margins --schematic -j 2
+	date +%s > $(BUILD)/crossings.end
+	$(PYTHON) crossings/report.py
 
 # The whole circuit at typical: Vref, trim code and ready time
 run: all

@@ -2,7 +2,8 @@ ORTAB design review
 ===================
 
 The plan was reviewed before any design work (R1 to R12), and a second reading of the plan and
-the specification added S1 and S2. Each row gives the failing case, its severity, the fix or the
+the specification added S1 and S2. A review of the first cut, with the nominal die run at
+crossings of the ranges, added V1 to V6. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it, with the figure that run gave. Unless a row
 says otherwise, figures are on the schematic, from the runs of ``signoff sim`` named in the row
 (one bench at one corner) or from the CI run of ``signoff run signoff/ortab.toml`` recorded in
@@ -137,3 +138,47 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        each): the search at 0.88 V ended one code lower in 11 of 30 samples, and the Vref sigma
        during it was 9.5 mV against 1.7 mV at 1.08 V. The ss_cold corners of ``function`` run CAL
        at 1.08 V, the lowest supply the rule allows.
+   * - V3
+     - ``line`` printed ``vdd_min_v`` = 0.80 V at tt and ff_hot, the first point of its sweep, with
+       ``vddd`` and the tied-high pins held at the corner's value; the branch-A cascode kept about
+       50 mV over Vdsat at ss, 85 C, 1.08 V (11.7 mV with fast resistors).
+     - minor
+     - ``line`` holds 1.20 V, then ramps ``vdd``, ``vddd`` and every tied-high pin to 0.50 V at
+       50 V/s and prints an error and no figure if Vref never leaves 1 mV. At ss, 85 C, fast
+       resistors the branch top sits at 0.535 V, so the sources' Vdsat had to fall: sources 36u/6u
+       (W/L 6), cascodes 64u/0.5u, and a vcp leg of an rppd drop and a wide PMOS diode, sunk by
+       the PTAT vbn copy and by long NMOS with their gates at ``vdd``, whose current falls with
+       temperature (doc/failures.md). Cc went to 7.7 pF to hold the gain margin.
+     - ``line``: ``vdd_min_v`` 0.735 V (tt), 0.814 V (ss_cold), 0.733 V (ff_hot), 0.831 V worst
+       crossing (ss, -20 C, fast passives). ``benches/margins.sp`` (schematic only, in
+       ``make crossings``): least margin 104.5 mV (source, ss, -20 C, fast passives), tail
+       157.7 mV, over the 19 corners of doc/crossings.md.
+   * - V4
+     - Noise 81.6 of 100 uVrms at ff_hot and more at slow and hot crossings: the least margin of
+       any row.
+     - minor
+     - Input pair 60u/6u (same W/L, so gm and the trim step stay). The rest is recorded, not
+       made: at 1.08 V and 85 C the worst crossing is 83.6 uVrms, and 80 uVrms there needs a
+       4.5 uA tail and, for the gain margin, an 84u x 84u MIM, over 10 % of the core's area
+       (doc/failures.md). At 1 kHz D1 gives 29 %, the sources 32 %, the pair 18 % and the loads
+       16 % of the noise power (per-device densities at one frequency, which add up).
+     - ``noise``: 74.3 (tt), 69.3 (ss_cold), 79.5 (ff_hot) uVrms; 83.6 uVrms at ss, 85 C, slow
+       passives, 1.08 V (doc/crossings.md). ``stab`` gain margin 12.6 dB or more everywhere.
+   * - V5
+     - The loop has 33 dB of gain at DC where the plan counted 60 dB or more, because the second
+       stage's load follows ``vg``; on the nominal die it costs 38 uV at the input over -20 to
+       85 C and 24 uV over the supply.
+     - record
+     - Kept: the tracking load holds ``s2in`` at ``ld1`` for the slicer, and a diagnostic with a
+       load bias that does not follow ``vg`` raised the line sensitivity to 1.63 mV/V.
+     - ``stab`` prints ``dc_gain_db`` from the Tian probe data (``benches/loopgain.py``, with a
+       known-answer test): 33.6 dB (tt), 35.0 dB (ss_cold), 30.4 dB (ff_hot), 30.4 to 35.0 dB at
+       the crossings.
+   * - V6
+     - ``vref`` is an R2 tap through the multiplexer, 60 to 90 kOhm at 100 Hz, so 10 nA of load
+       moves Vref by 0.6 to 0.9 mV, and nothing said so.
+     - minor
+     - A user buffers ``vref``; the datasheet gives Zout and the largest DC load.
+     - ``zout`` (AC current into ``vref`` of the calibrated die, and a DC current swept both
+       ways): 66.3 kOhm and 15.1 nA (tt), 89.6 kOhm and 11.1 nA (ss_cold), 59.8 kOhm and
+       16.7 nA (ff_hot); 59.8 to 89.6 kOhm and 11.1 nA at worst over the crossings.

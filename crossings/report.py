@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+"""Crossings page: doc/crossings.md from the last make crossings."""
+
+import csv
+import json
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "crossings/ortab_crossings.toml"
+LOCKED = ROOT / "signoff/ortab.limits.toml"
+RUN = ROOT / "build/signoff/ortab_crossings"
+MARGINS = ROOT / "build/signoff/ortab_crossings.sim.margins/spec/margins"
+PAGE = ROOT / "doc/crossings.md"
+STAMPS = (ROOT / "build/crossings.start", ROOT / "build/crossings.end")
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+# Columns of the corner table: row, heading
+COLUMNS = [
+    ("noise", "noise uVrms"), ("tc", "TC ppm/C"), ("line", "line mV/V"), ("headroom", "vdd min V"),
+    ("phase_margin", "PM deg"), ("gain_margin", "GM dB"), ("phase_margin_cal", "keeper PM deg"),
+    ("dc_gain", "loop gain dB"), ("offset_residual_nominal", "residual mV"), ("startup", "start-up us"),
+    ("wake", "wake us"), ("zout", "Zout kOhm"), ("load_max", "max load nA"),
+]
+DEVICES = [("ma", "source A"), ("mb", "source B"), ("mac", "cascode A"), ("mbc", "cascode B"), ("mt", "tail"),
+           ("mpn", "vbn copy"), ("m7", "2nd-stage load")]
+
+
+class ReportError(Exception):
+    """The run can't be read: the page is not written."""
+
+
+def load_toml(path):
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path}: {error}") from None
+
+
+def check_rows(config, locked):
+    """Rows named as a locked row must keep its figure, bound and statistic."""
+    mine = {row["name"]: row for row in config.get("spec", [])}
+    kept = []
+    for row in locked.get("spec", []):
+        other = mine.get(row["name"])
+        if other is None:
+            continue
+        for key in ("figure", "min", "max", "statistic", "samples", "stretch"):
+            if row.get(key) != other.get(key):
+                raise ReportError(f"row {row['name']}: {key} is {other.get(key)!r} here and {row.get(key)!r} in {LOCKED.name}")
+        kept.append(row["name"])
+    print(f"checked {len(kept)} rows against the locked limits: {', '.join(kept)}")
+    return kept
+
+
+def read_values(path):
+    """{row: [(where, value)]} from signoff's values.csv."""
+    if not path.is_file():
+        raise ReportError(f"{path}: no such file; run make crossings first")
+    values = {}
+    with path.open(newline="") as stream:
+        for entry in csv.DictReader(stream):
+            try:
+                values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+            except (KeyError, ValueError):
+                raise ReportError(f"{path}: garbled line {entry}") from None
+    return values
+
+
+def corner_of(where):
+    return where.split(",")[0].split()[0]
+
+
+def within(row, value):
+    return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
+
+
+def limit_text(row):
+    if row.get("stretch") and row.get("min") is None and row.get("max") is None:
+        return "reported"
+    parts = [f"at least {row['min']:g}" if row.get("min") is not None else "", f"at most {row['max']:g}" if row.get("max") is not None else ""]
+    return " and ".join(part for part in parts if part)
+
+
+def read_margins(corners):
+    """{corner: {device: mV}} from the margins runs; a corner with none is left out."""
+    found = {}
+    for corner in corners:
+        log = MARGINS / corner / "run.log"
+        if log.is_file():
+            figures = {name: float(value) for name, value in PRINTED.findall(log.read_text())}
+            margins = {device: figures[f"sat_margin_{device}_mv"] for device, _ in DEVICES if f"sat_margin_{device}_mv" in figures}
+            if len(margins) == len(DEVICES):
+                found[corner] = margins
+    return found
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def read_samples(corners):
+    """{corner: {sample: figures or None}} from the cal runs with mismatch."""
+    found = {}
+    wanted = ("offset_residual_mv", "vref_cal_mv", "vref_raw_mv", "offset_raw_mv", "trim_half_range_mv")
+    for corner in corners:
+        for folder in sorted((RUN / "spec/cal").glob(f"{corner}_sample_*")):
+            sample = int(folder.name.rsplit("_", 1)[1])
+            log = folder / "run.log"
+            figures = {name: float(value) for name, value in PRINTED.findall(log.read_text())} if log.is_file() else {}
+            found.setdefault(corner, {})[sample] = figures if all(name in figures for name in wanted) else None
+    return found
+
+
+def page(config, report, values, margins, samples, faults, kept, minutes):
+    rows = {row["name"]: row for row in config["spec"]}
+    corners = config["corner"]
+    items = {item["name"]: item for check in report.get("checks", {}).values() for item in check.get("items", [])}
+    notes = {}
+    for check in report.get("checks", {}).values():
+        for note in check.get("notes", []):
+            if match := re.match(r"stretch row (\w+), (.*)", note):
+                notes[match[1]] = match[2]
+    lines = ["# ORTAB at the crossings of the ranges", ""]
+    lines += [
+        "CI signs ORTAB off at three corners (tt at 27 C and 1.2 V, ss at -20 C and 1.08 V with slow passives, ff at",
+        "85 C and 1.32 V with fast passives). This page holds the nominal die at the crossings of the specification's",
+        "ranges that CI does not run: every MOS section of the kit (tt, ss, ff, sf, fs) at -20 and 85 C at 1.08 V, the",
+        "lower supply, with the resistor and capacitor corners at both ends against the transistors, and CI's ss_cold",
+        "and ff_hot for the mismatch samples. Every figure is from the schematic. The benches are each block's",
+        "shortest: line, the saturation margins, noise, stab, tc, cal, zout, start-up after a 1 us ramp and wake. The",
+        "whole-circuit transient is left out; CI runs it at its three corners.",
+        "",
+        "Run `make crossings` to renew it. It runs `signoff run crossings/ortab_crossings.toml -j 2`, then the",
+        "saturation margins with `signoff sim crossings/ortab_crossings.toml margins --schematic -j 2` (that bench",
+        "probes devices by name, which an extracted netlist does not keep), then `crossings/report.py`, which writes",
+        f"this page from signoff's values.csv and report.json. The last run took {minutes} and ended SIGNOFF",
+        f"{report['verdict']}.",
+        "",
+        "The configuration includes no locked limits file, so that CI's corners and the rows of the whole-circuit,",
+        "model and logic benches stay out. signoff's lock check lets it stand and notes that its limits are its own.",
+        "Every row that shares a name with a locked row keeps that row's figure and bound, and the script stops",
+        f"before writing if one differs ({', '.join(kept)}).",
+        "",
+        "## Corners",
+        "",
+        "| corner | MOS | temperature | supply | res, cap |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['temp']:g} C | {corner['vdd']:g} V | {corner.get('res', 'typ')} |")
+
+    # Rows, worst over the corners
+    lines += ["", "## Rows", "", "Worst of every corner, or of the 30 samples at each of ss_cold and ff_hot.", "",
+              "| row | limit | worst | unit | where | least | greatest | status |", "|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for name, row in rows.items():
+        found = values.get(name, [])
+        if not found:
+            reason = items.get(name, {}).get("text") or notes.get(name) or "no value"
+            lines.append(f"| {row.get('about', name)} | {limit_text(row)} | | {row.get('unit', '')} | | | | not measured |")
+            misses.append(f"{name}: {reason.removeprefix('not measured: ')}")
+            continue
+        outside = [(where, value) for where, value in found if not within(row, value)]
+        if row.get("max") is not None:
+            worst = max(found, key=lambda entry: entry[1])
+        elif row.get("min") is not None:
+            worst = min(found, key=lambda entry: entry[1])
+        else:
+            worst = max(found, key=lambda entry: entry[1])
+        status = "reported" if row.get("stretch") and not outside else ("missed" if outside else "met")
+        if row.get("stretch") and outside:
+            status = "missed (stretch)"
+        least, greatest = min(value for _, value in found), max(value for _, value in found)
+        if row.get("stretch") and row.get("min") is None and row.get("max") is None:
+            worst = ("", None)
+        shown = number(worst[1]) if worst[1] is not None else ""
+        lines.append(f"| {row.get('about', name)} | {limit_text(row)} | {shown} | {row.get('unit', '')} | {worst[0]} | "
+                     f"{number(least)} | {number(greatest)} | {status} |")
+        misses += [f"{name} at {where}: {number(value)} {row.get('unit', '')}, {limit_text(row)}" for where, value in outside]
+    goals = {name: value for name, value in report.get("figures", {}).items() if name.startswith("goal")}
+    for name, value in goals.items():
+        lines.append(f"| {name} | at least 4 | {number(value)} | | ss_cold, ff_hot | | | {'met' if value >= 4 else 'missed'} |")
+
+    # Every figure of a row at every corner
+    lines += ["", "## Figures by corner", "", "Nominal die; start-up after a 1 us supply ramp.", "",
+              "| corner | " + " | ".join(heading for _, heading in COLUMNS) + " |",
+              "|---" * (len(COLUMNS) + 1) + "|"]
+    for corner in corners:
+        cells = []
+        for name, _ in COLUMNS:
+            match = [value for where, value in values.get(name, []) if corner_of(where) == corner["name"] and "sample" not in where]
+            cells.append(number(match[0]) if match else "")
+        lines.append(f"| {corner['name']} | " + " | ".join(cells) + " |")
+
+    # Mismatch samples, as the runs that converged printed them
+    lines += ["", "## Mismatch samples", "",
+              "30 fixed seeds at each corner (`cal`). A row with samples is judged only when every run gives a value, so",
+              "where a run failed the figures below are those printed by the runs that converged, read from their logs,",
+              "and signoff judged none of them.", "",
+              "| corner | runs | failed | worst residual mV | sigma Vref after cal mV | sigma Vref before mV | sigma raw offset mV | least trim half-range mV |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, runs in samples.items():
+        good = [run for run in runs.values() if run is not None]
+        bad = sorted(number for number, run in runs.items() if run is None)
+        if len(good) < 2:
+            lines.append(f"| {corner} | {len(runs)} | {len(bad)} | | | | | |")
+            continue
+        cells = [max(run["offset_residual_mv"] for run in good), statistics.stdev(run["vref_cal_mv"] for run in good),
+                 statistics.stdev(run["vref_raw_mv"] for run in good), statistics.stdev(run["offset_raw_mv"] for run in good),
+                 min(run["trim_half_range_mv"] for run in good)]
+        failed = f"{len(bad)} (samples {', '.join(map(str, bad))})" if bad else "0"
+        lines.append(f"| {corner} | {len(runs)} | {failed} | " + " | ".join(number(cell) for cell in cells) + " |")
+        misses += [f"cal at {corner} sample {sample}: the run failed ({fault})" for sample, fault in
+                   ((sample, faults.get((corner, sample), "no value")) for sample in bad)]
+
+    # Saturation margins
+    lines += ["", "## Saturation margins", "",
+              "Vsd less Vdsat at 1.08 V with vddd and the pins tied high at 1.08 V, in mV (`benches/margins.sp`, schematic).",
+              "Every source, cascode and tail must keep 100 mV.", "",
+              "| corner | " + " | ".join(heading for _, heading in DEVICES) + " |", "|---" * (len(DEVICES) + 1) + "|"]
+    for corner in corners:
+        found = margins.get(corner["name"])
+        if found is None:
+            lines.append(f"| {corner['name']} | " + " | ".join("" for _ in DEVICES) + " |")
+            misses.append(f"margins at {corner['name']}: no run")
+            continue
+        lines.append(f"| {corner['name']} | " + " | ".join(f"{found[device]:.0f}" for device, _ in DEVICES) + " |")
+        misses += [f"margin of the {heading} at {corner['name']}: {found[device]:.1f} mV, at least 100"
+                   for device, heading in DEVICES if found[device] < 100]
+    if margins:
+        corner, device = min(((corner, device) for corner in margins for device, _ in DEVICES), key=lambda pair: margins[pair[0]][pair[1]])
+        heading = dict(DEVICES)[device]
+        lines += ["", f"The least is {margins[corner][device]:.1f} mV, the {heading} at {corner}."]
+
+    # Misses
+    lines += ["", "## Misses", ""]
+    failed = [item for check in report.get("checks", {}).values() for item in check.get("items", [])
+              if item.get("status") not in ("pass", None) and not item.get("name", "").startswith("pending")]
+    misses += [f"{item.get('name')}: {item.get('text', '')}" for item in failed if not any(item.get("name", "") in miss for miss in misses)]
+    if misses:
+        lines += [f"- {miss}" for miss in dict.fromkeys(misses)]
+    else:
+        lines.append("None: every row is met at every corner, and every margin is 100 mV or more.")
+    return "\n".join(lines) + "\n", misses
+
+
+def failed_runs(samples):
+    """{(corner, sample): ngspice's first error line} for the runs that gave no value."""
+    faults = {}
+    for corner, runs in samples.items():
+        for sample, run in runs.items():
+            if run is None:
+                log = RUN / f"spec/cal/{corner}_sample_{sample}/run.log"
+                errors = re.findall(r"^Error: (.*)$", log.read_text(), re.M) if log.is_file() else ["no log"]
+                faults[(corner, sample)] = errors[0] if errors else "no value printed"
+    return faults
+
+
+def elapsed():
+    """Minutes between the stamps that make crossings leaves."""
+    try:
+        start, end = (int(path.read_text().split()[0]) for path in STAMPS)
+    except (OSError, ValueError, IndexError):
+        raise ReportError(f"{STAMPS[0]} and {STAMPS[1]} must hold the run's start and end; run make crossings") from None
+    return f"{(end - start) / 60:.0f} minutes with -j 2"
+
+
+def main():
+    try:
+        minutes = elapsed()
+        config, locked = load_toml(CONFIG), load_toml(LOCKED)
+        kept = check_rows(config, locked)
+        print(f"reading {RUN / 'report.json'} and {RUN / 'spec/values.csv'}")
+        report_path = RUN / "report.json"
+        if not report_path.is_file():
+            raise ReportError(f"{report_path}: no such file; run make crossings first")
+        report = json.loads(report_path.read_text())
+        values = read_values(RUN / "spec/values.csv")
+        print(f"reading the margins in {MARGINS}")
+        margins = read_margins([corner["name"] for corner in config["corner"]])
+        sampled = sorted({name for row in config["spec"] if row.get("samples") for name in row.get("corners", [])})
+        print(f"reading the cal samples at {', '.join(sampled)}")
+        samples = read_samples(sampled)
+        faults = failed_runs(samples)
+        text, misses = page(config, report, values, margins, samples, faults, kept, minutes)
+    except (ReportError, json.JSONDecodeError) as error:
+        print(f"Error: {error}")
+        return 1
+    PAGE.write_text(text)
+    print(f"wrote {PAGE} with {len(misses)} misses")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

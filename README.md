@@ -103,6 +103,8 @@ Build everything, run the tests and sign off every configuration in `signoff/` (
 
 `make char` alone runs the DTMOST characterisation (doc/dtmost.md), and
 `signoff sim signoff/ortab.toml BENCH --corner CORNER` runs one bench at one corner.
+`make crossings` runs each block's shortest bench at the crossings of the ranges that CI leaves
+out, about 35 minutes with two threads, and writes doc/crossings.md.
 
 ## Ports
 

@@ -46,8 +46,9 @@ tt takes 13 s, with the same results.
 `stab` shows a loop gain of only 33 dB at DC, where the plan counted on over 60 dB. The second
 stage's PMOS load takes its bias from vbp, which follows vg through the vbn and vbp mirrors, so at
 low frequency that load behaves like a diode on vg. Calibration, line sensitivity (0.18 mV/V at tt)
-and TC do not suffer at this gain, so the circuit was left so in the first cut; a bias for the load
-that does not follow vg is the fix, and it is listed as open.
+and TC do not suffer at this gain. A load bias that does not follow vg raised the line sensitivity
+to 1.63 mV/V in a diagnostic run, so the tracking load is kept (design review V5) and `stab` prints
+the gain at DC: 33.6, 35.0 and 30.4 dB at tt, ss_cold and ff_hot.
 
 ## Operating points at ss_cold fell back to a transient
 
@@ -70,3 +71,41 @@ from the zero-current state itself (the operating point holds vg at vdd, checked
 current at the start) and lets go; its row `wake_end` catches the planted inverted pull-down
 (82.7 % at tt), and the working circuit reaches the running state in 14.1 us at tt and 17.8 us at
 ss_cold (`signoff run` in CI, 2026-12-24).
+
+## Cascode without headroom at slow and hot crossings
+
+At 1.08 V, ss and 85 C, the branch-A cascode kept 52.6 mV over Vdsat with slow resistors and 11.7 mV
+with fast ones, while its source kept 161 mV; at ss and -20 C the source kept 99 mV
+(`benches/margins.sp` at the crossings, first-cut core). The vcp diode (0.5u/4u on the PTAT vbn
+copy) runs in strong inversion, so vcp falls as temperature rises and the sources take the
+headroom from the cascodes. Rebalancing alone could not mend it: with fast resistors at 85 C the
+branch top sits at 0.535 V, and the sources' Vdsat (0.225 V at W/L 4 and 6.6 uA) with the
+cascodes' (0.127 V at least, about 4 VT) left 0.19 V for two 0.1 V margins. Every vcp leg fed only
+from the PTAT current (narrow or wide diodes, a series rppd, a replica source in triode) moved the
+sources' margin by 40 to 60 mV from -20 to 85 C. The sources went to 36u/6u (W/L 6), the cascodes
+to 64u/0.5u, and the vcp leg to an rppd drop and a 7.5u/10u diode sunk by the vbn copy and by three
+0.15u/10u NMOS in series with their gates at vdd, whose current falls from 0.6 to 0.4 uA over
+temperature. `signoff sim crossings/ortab_crossings.toml margins --schematic` then gave 104.5 mV or
+more for every source, cascode and tail at all 19 corners. The larger source gm cut the gain margin
+to 12.3 dB at ff_hot, and Cc went from 7.3 to 7.7 pF (12.6 dB or more everywhere).
+
+## Noise above 80 uVrms at hot crossings (trade recorded)
+
+With those sizes `noise` gives 74.3, 69.3 and 79.5 uVrms at tt, ss_cold and ff_hot, and 83.6 uVrms
+at ss, 85 C, slow passives, 1.08 V (doc/crossings.md). ngspice's per-device noise densities at one
+frequency add up to the total (1904.8 against 1906.6 nV/rtHz at 100 Hz there): at 1 kHz D1 gives 29
+%, the two sources 32 %, the input pair 18 % and the loads 16 % of the power, and at 100 kHz the
+pair 36 % and the sources 26 %. The input pair went from 40u/4u to 60u/6u at the same W/L, which
+took 2.5 uVrms off at tt, 85 C, 1.08 V. Reaching 80 uVrms at every crossing needs more gm in the
+first stage: a 4.5 uA tail (loads 6u/10u) gave 79.8 uVrms at ss, 85 C, slow passives, but raised the
+crossover, and the gain margin stayed at 12 dB or more only with an 84u x 84u MIM (12.4 dB at ff, 85 C,
+fast passives, 1.08 V). That is 1.5 uA (7 % of the supply current) and about 1900 um2 of MIM over the present
+sizes, near 20 % of the core's device area by a footprint estimate, so it was not made. Halving D1's
+flicker noise would take every DTMOST unit at twice its area.
+
+## Lowest supply read from fallback operating points
+
+Stepping the supply down with one operating point a step, `line` at ss_cold found Vref 1 mV off at
+0.93 V, where source stepping had failed and ngspice had fallen back to a transient op. On a 50 V/s
+ramp from the same operating point at 1.20 V the excursion comes at 0.814 V (2 mV above a 25 V/s
+ramp), so `line` now ramps, and it checks that the ramp starts on the operating point at 1.20 V.
