@@ -78,7 +78,7 @@ check: all check-netlists char test kit-rules pending signoff agreement
 crossings:
 	mkdir -p $(BUILD)
 	date +%s > $(BUILD)/crossings.start
-	-signoff run crossings/ortab_crossings.toml -j 2
+	-signoff run crossings/ortab_crossings.toml -j 3
 	-signoff sim crossings/ortab_crossings.toml margins --schematic -j 2
 	date +%s > $(BUILD)/crossings.end
 	$(PYTHON) crossings/report.py

@@ -5,6 +5,23 @@ ORTAB calibration: DC replay of the search through the slicer
 .control
 * Calibrated RUN
 op
+* Check the point: repeat it with twice the transient fallback; a point found by iteration
+* or source stepping repeats exactly, a fallback only if it had settled
+let check0 = v(xip.xtop.na)
+set check0 = "$&check0"
+let check1 = v(xip.xtop.nb)
+set check1 = "$&check1"
+let check2 = v(xip.xtop.ld2)
+set check2 = "$&check2"
+let check3 = v(vref)
+set check3 = "$&check3"
+optran 1 0 1 100n 400u 0
+op
+let drift = (abs(v(xip.xtop.na) - $check0) + abs(v(xip.xtop.nb) - $check1) + abs(v(xip.xtop.ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+let worst = $op_drift
+let worst = (worst + drift + abs(worst - drift)) / 2
+set op_drift = "$&worst"
+optran 1 0 1 100n 200u 0
 let offset_residual_mv = abs(v(xip.xtop.nb) - v(xip.xtop.na)) * 1000
 let vref_cal_mv = v(vref) * 1000
 let vg_after_v = v(xip.xtop.vg)
@@ -42,5 +59,7 @@ else
   let trim_lsb_uv = abs(error_63 - error_0) / 63 * 1000
   print trim_half_range_mv trim_lsb_uv
 end
+let op_drift_uv = $op_drift
+print op_drift_uv
 .endc
 .end

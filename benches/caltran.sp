@@ -3,10 +3,50 @@ ORTAB calibration transient: decision times and the develop window
 * Held in CAL, the trim code then steps as a search would: -8.5 LSB (code c + 9) to +7.5 LSB
 * (c - 7), back to -8.5 LSB, to +0.5 LSB (c), to -0.5 LSB (c + 1) and to c again. Each step comes
 * with a 1 us equaliser pulse, and the decision is read 3 us after the step, on the 4th edge.
+* The codes c and c + 1 lie only as far from the threshold as the die's offset puts them, so the
+* deck prints ld2 - s2in at both in DC (margin_c_mv, margin_c1_mv) and a flag for each case.
 .include harness.inc
 .include sar_replay.inc
 
 .control
+* DC margins in CAL at the codes either side of the threshold
+alter vcal dc = $ortab_hi
+alter vsl dc = $ortab_hi
+let code = $ortab_code
+let code = code - (code - 63) * (code gt 63)
+let level = (floor(code / 32) - 2 * floor(code / 64)) * $ortab_hi
+alter vt5 dc = $&level
+let level = (floor(code / 16) - 2 * floor(code / 32)) * $ortab_hi
+alter vt4 dc = $&level
+let level = (floor(code / 8) - 2 * floor(code / 16)) * $ortab_hi
+alter vt3 dc = $&level
+let level = (floor(code / 4) - 2 * floor(code / 8)) * $ortab_hi
+alter vt2 dc = $&level
+let level = (floor(code / 2) - 2 * floor(code / 4)) * $ortab_hi
+alter vt1 dc = $&level
+let level = (floor(code / 1) - 2 * floor(code / 2)) * $ortab_hi
+alter vt0 dc = $&level
+op
+let margin_c_mv = (v(xip.xtop.ld2) - v(xip.xtop.s2in)) * 1000
+print margin_c_mv
+let code = $ortab_code + 1
+let code = code - (code - 63) * (code gt 63)
+let level = (floor(code / 32) - 2 * floor(code / 64)) * $ortab_hi
+alter vt5 dc = $&level
+let level = (floor(code / 16) - 2 * floor(code / 32)) * $ortab_hi
+alter vt4 dc = $&level
+let level = (floor(code / 8) - 2 * floor(code / 16)) * $ortab_hi
+alter vt3 dc = $&level
+let level = (floor(code / 4) - 2 * floor(code / 8)) * $ortab_hi
+alter vt2 dc = $&level
+let level = (floor(code / 2) - 2 * floor(code / 4)) * $ortab_hi
+alter vt1 dc = $&level
+let level = (floor(code / 1) - 2 * floor(code / 2)) * $ortab_hi
+alter vt0 dc = $&level
+op
+let margin_c1_mv = (v(xip.xtop.ld2) - v(xip.xtop.s2in)) * 1000
+print margin_c1_mv
+
 * Trim codes of the four levels
 let acode = $ortab_code + 9
 let bcode = $ortab_code - 7
@@ -59,8 +99,13 @@ meas tran cmp_dn_85 find v(lcmp) at=53u
 meas tran cmp_up_05 find v(lcmp) at=63u
 meas tran cmp_dn_05 find v(lcmp) at=73u
 meas tran cmp_up_05b find v(lcmp) at=83u
-let wrong_decisions = (cmp_up_75 lt half) + (cmp_dn_85 gt half) + (cmp_up_05 lt half) + (cmp_dn_05 gt half) + (cmp_up_05b lt half)
-print wrong_decisions
+let wrong_up_75 = cmp_up_75 lt half
+let wrong_dn_85 = cmp_dn_85 gt half
+let wrong_up_05 = cmp_up_05 lt half
+let wrong_dn_05 = cmp_dn_05 gt half
+let wrong_up_05b = cmp_up_05b lt half
+let wrong_decisions = wrong_up_75 + wrong_dn_85 + wrong_up_05 + wrong_dn_05 + wrong_up_05b
+print wrong_up_75 wrong_dn_85 wrong_up_05 wrong_dn_05 wrong_up_05b wrong_decisions
 
 * Decision times: the last moment in the develop window at which cmp still differed from the
 * level sampled, counted from the equaliser's release (0 when cmp held that level throughout)

@@ -30,9 +30,11 @@ print vg_v supply_ua
 alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 20 10 1g
+set run1 = "$curplot"
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 20 10 1g
-wrdata stab_core.txt ac1.v(ld2) ac1.i(vprobe) ac2.v(ld2) ac2.i(vprobe)
+set run2 = "$curplot"
+wrdata stab_core.txt {$run1}.v(ld2) {$run1}.i(vprobe) {$run2}.v(ld2) {$run2}.i(vprobe)
 .endc
 .end

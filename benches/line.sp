@@ -15,6 +15,23 @@ foreach level 120 108 132
     alter vt$bit dc = $&high
   end
   op
+  * Check the point: repeat it with twice the transient fallback; a point found by iteration
+  * or source stepping repeats exactly, a fallback only if it had settled
+  let check0 = v(xip.xtop.na)
+  set check0 = "$&check0"
+  let check1 = v(xip.xtop.nb)
+  set check1 = "$&check1"
+  let check2 = v(xip.xtop.ld2)
+  set check2 = "$&check2"
+  let check3 = v(vref)
+  set check3 = "$&check3"
+  optran 1 0 1 100n 400u 0
+  op
+  let drift = (abs(v(xip.xtop.na) - $check0) + abs(v(xip.xtop.nb) - $check1) + abs(v(xip.xtop.ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+  let worst = $op_drift
+  let worst = (worst + drift + abs(worst - drift)) / 2
+  set op_drift = "$&worst"
+  optran 1 0 1 100n 200u 0
   set plot_$level = "$curplot"
 end
 let line_mv_per_v = abs({$plot_132}.v(vref) - {$plot_108}.v(vref)) / 0.24 * 1000
@@ -68,5 +85,7 @@ else
     echo "Error: Vref stays within 1 mV of its value at 1.20 V down to 0.50 V, the end of the ramp"
   end
 end
+let op_drift_uv = $op_drift
+print op_drift_uv
 .endc
 .end

@@ -1,5 +1,6 @@
 """Running ngspice decks for the command benches, on the die and corner that signoff gives."""
 
+import math
 import os
 import re
 import subprocess
@@ -10,10 +11,14 @@ from measure import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"could not find|unable to open", re.I | re.M)
-# An operating point that ngspice could not find by iteration or source stepping. Its transient
-# fallback reports no error, so its notes count as failures here.
-FALLBACK = re.compile(r"transient op (started|finished|failed)|(gmin|source) stepping failed|"
-                      r"operating point could not be simulated", re.I)
+# An operating point that ngspice could not find by iteration or source stepping goes to its
+# transient fallback, which reports no error. Such a point counts only where the deck checked it by
+# repeating it with a fallback twice as long (op_drift_uv, the largest change of the watched nodes).
+FALLBACK_FAILED = re.compile(r"transient op failed|operating point could not be simulated", re.I)
+FALLBACK_USED = re.compile(r"transient op (started|finished)|(gmin|source) stepping failed", re.I)
+DRIFT = re.compile(r"^\s*op_drift_uv\s*=\s*(\S+)\s*$", re.M)
+DRIFT_LIMIT_UV = 20.0
+WATCHED = ["v(xip.xtop.na)", "v(xip.xtop.nb)", "v(xip.xtop.ld2)", "v(vref)"]
 ANALYSIS = re.compile(r"^Doing analysis at TEMP", re.M)
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
@@ -83,18 +88,44 @@ def check_log(path):
 def check_output(name, output, returncode=0):
     if returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {returncode}")
-    for pattern in (FAILURE, FALLBACK):
+    for pattern in (FAILURE, FALLBACK_FAILED):
         if match := pattern.search(output):
             line = output[output.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip()
             raise MeasureError(f"{name}: ngspice said: {line}")
     if not ANALYSIS.search(output):
         raise MeasureError(f"{name}: the log shows no analysis, so it is cut short or not ngspice's")
 
-    # Every source stepping must have ended on its own
+    # A transient fallback counts only where the deck checked it and the point had settled
     started = len(re.findall(r"starting source stepping", output, re.I))
     completed = len(re.findall(r"source stepping completed", output, re.I))
-    if started != completed:
-        raise MeasureError(f"{name}: source stepping started {started} times and completed {completed} times")
+    if FALLBACK_USED.search(output) or started != completed:
+        drifts = DRIFT.findall(output)
+        if not drifts:
+            raise MeasureError(f"{name}: an operating point came from ngspice's transient fallback, unchecked")
+        try:
+            values = [float(value) for value in drifts]
+        except ValueError:
+            values = [math.nan]
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{name}: op_drift_uv is not a number: {drifts}")
+        worst = max(values)
+        if not worst <= DRIFT_LIMIT_UV:
+            raise MeasureError(f"{name}: a fallback operating point moved {worst:.4g} uV when repeated, "
+                               f"over {DRIFT_LIMIT_UV} uV: it had not settled")
+
+
+def checked_op(nodes=WATCHED):
+    """Control lines: an operating point, then the same point with a fallback twice as long, keeping
+    the largest change of the nodes in the variable op_drift (uV). A point found by iteration or
+    source stepping repeats exactly; a fallback repeats only if it had settled."""
+    lines = ["optran 1 0 1 100n 200u 0", "op"]
+    for k, node in enumerate(nodes):
+        lines += [f"let check{k} = {node}", f'set check{k} = "$&check{k}"']
+    terms = " + ".join(f"abs({node} - $check{k})" for k, node in enumerate(nodes))
+    lines += ["optran 1 0 1 100n 400u 0", "op", f"let drift = ({terms}) * 1e6", "let worst = $op_drift",
+              "let worst = (worst + drift + abs(worst - drift)) / 2", 'set op_drift = "$&worst"',
+              "optran 1 0 1 100n 200u 0"]
+    return lines
 
 
 def printed(output, *names):
@@ -159,15 +190,17 @@ def running_state(setting, code):
         f".nodeset v(xip.xtop.vg)={setting.vdd - 0.48:.3f} v(xip.xtop.na)=0.27 v(xip.xtop.nb)=0.27",
         ".nodeset v(xip.xtop.ld1)=0.33 v(xip.xtop.ld2)=0.33 v(xip.xtop.s2in)=0.33",
         ".control",
-        "op",
+        "set op_drift = 0",
+        *checked_op(),
         "let offset_raw_mv = (v(xip.xtop.nb) - v(xip.xtop.na)) * 1000",
         "print offset_raw_mv",
         *(f"alter vt{bit} dc = {level * setting.vddd}" for bit, level in zip(range(5, -1, -1), levels)),
-        "op",
+        *checked_op(),
         "let vref_dc = v(vref)",
         "let residual_dc_mv = abs(v(xip.xtop.nb) - v(xip.xtop.na)) * 1000",
         "let supply_dc_ua = -i(vdd) * 1e6",
-        "print vref_dc residual_dc_mv supply_dc_ua",
+        "let op_drift_uv = $op_drift",
+        "print vref_dc residual_dc_mv supply_dc_ua op_drift_uv",
         ".endc",
     ]
     return "\n".join(lines)

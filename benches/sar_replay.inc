@@ -1,7 +1,26 @@
 * Successive-approximation search replayed decision by decision, one operating point a decision.
 * Leaves the final code on the trim inputs, the IP in RUN, and the code in the variable ortab_code.
 .control
+set op_drift = 0
+optran 1 0 1 100n 200u 0
 op
+* Check the point: repeat it with twice the transient fallback; a point found by iteration
+* or source stepping repeats exactly, a fallback only if it had settled
+let check0 = v(xip.xtop.na)
+set check0 = "$&check0"
+let check1 = v(xip.xtop.nb)
+set check1 = "$&check1"
+let check2 = v(xip.xtop.ld2)
+set check2 = "$&check2"
+let check3 = v(vref)
+set check3 = "$&check3"
+optran 1 0 1 100n 400u 0
+op
+let drift = (abs(v(xip.xtop.na) - $check0) + abs(v(xip.xtop.nb) - $check1) + abs(v(xip.xtop.ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+let worst = $op_drift
+let worst = (worst + drift + abs(worst - drift)) / 2
+set op_drift = "$&worst"
+optran 1 0 1 100n 200u 0
 let hi = v(vddd)
 set ortab_hi = "$&hi"
 let vg_run_v = v(xip.xtop.vg)
@@ -29,6 +48,23 @@ foreach weight 32 16 8 4 2 1
   alter vt1 dc = $&level1
   alter vt0 dc = $&level0
   op
+  * Check the point: repeat it with twice the transient fallback; a point found by iteration
+  * or source stepping repeats exactly, a fallback only if it had settled
+  let check0 = v(xip.xtop.na)
+  set check0 = "$&check0"
+  let check1 = v(xip.xtop.nb)
+  set check1 = "$&check1"
+  let check2 = v(xip.xtop.ld2)
+  set check2 = "$&check2"
+  let check3 = v(vref)
+  set check3 = "$&check3"
+  optran 1 0 1 100n 400u 0
+  op
+  let drift = (abs(v(xip.xtop.na) - $check0) + abs(v(xip.xtop.nb) - $check1) + abs(v(xip.xtop.ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+  let worst = $op_drift
+  let worst = (worst + drift + abs(worst - drift)) / 2
+  set op_drift = "$&worst"
+  optran 1 0 1 100n 200u 0
   let keep = v(lcmp) gt $ortab_hi / 2
   let vg_cal = v(xip.xtop.vg)
   let split = (v(xip.xtop.ld2) - v(xip.xtop.s2in)) * 1000

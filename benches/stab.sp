@@ -74,27 +74,50 @@ vt0 lt0 0 dc 0
 * with the drawn core source stepping alone then fails at ff_hot
 .nodeset v(vg)={vdd - 0.51} v(na)=0.27 v(nb)=0.27 v(ld1)=0.33 v(ld2)=0.33 v(s2in)=0.33
 .control
+set op_drift = 0
+optran 1 0 1 100n 200u 0
 set wr_singlescale
 
 * Reference loop with the 10 pF
 op
+* Check the point: repeat it with twice the transient fallback; a point found by iteration
+* or source stepping repeats exactly, a fallback only if it had settled
+let check0 = v(na)
+set check0 = "$&check0"
+let check1 = v(nb)
+set check1 = "$&check1"
+let check2 = v(ld2)
+set check2 = "$&check2"
+let check3 = v(vref)
+set check3 = "$&check3"
+optran 1 0 1 100n 400u 0
+op
+let drift = (abs(v(na) - $check0) + abs(v(nb) - $check1) + abs(v(ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+let worst = $op_drift
+let worst = (worst + drift + abs(worst - drift)) / 2
+set op_drift = "$&worst"
+optran 1 0 1 100n 200u 0
 alter vprun acmag = 1
 alter iprun acmag = 0
 ac dec 20 10 1g
+set run1 = "$curplot"
 alter vprun acmag = 0
 alter iprun acmag = 1
 ac dec 20 10 1g
-wrdata stab_run.txt ac1.v(ld2) ac1.i(vprun) ac2.v(ld2) ac2.i(vprun)
+set run2 = "$curplot"
+wrdata stab_run.txt {$run1}.v(ld2) {$run1}.i(vprun) {$run2}.v(ld2) {$run2}.i(vprun)
 
 * Reference loop without the 10 pF
 alter cload 1f
 alter vprun acmag = 1
 alter iprun acmag = 0
 ac dec 20 10 1g
+set run3 = "$curplot"
 alter vprun acmag = 0
 alter iprun acmag = 1
 ac dec 20 10 1g
-wrdata stab_run_noload.txt ac3.v(ld2) ac3.i(vprun) ac4.v(ld2) ac4.i(vprun)
+set run4 = "$curplot"
+wrdata stab_run_noload.txt {$run3}.v(ld2) {$run3}.i(vprun) {$run4}.v(ld2) {$run4}.i(vprun)
 alter cload 10p
 alter iprun acmag = 0
 
@@ -103,12 +126,33 @@ let high = op1.v(vddd)
 alter vcal dc = $&high
 alter vsl dc = $&high
 op
+* Check the point: repeat it with twice the transient fallback; a point found by iteration
+* or source stepping repeats exactly, a fallback only if it had settled
+let check0 = v(na)
+set check0 = "$&check0"
+let check1 = v(nb)
+set check1 = "$&check1"
+let check2 = v(ld2)
+set check2 = "$&check2"
+let check3 = v(vref)
+set check3 = "$&check3"
+optran 1 0 1 100n 400u 0
+op
+let drift = (abs(v(na) - $check0) + abs(v(nb) - $check1) + abs(v(ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+let worst = $op_drift
+let worst = (worst + drift + abs(worst - drift)) / 2
+set op_drift = "$&worst"
+optran 1 0 1 100n 200u 0
 alter vpcal acmag = 1
 alter ipcal acmag = 0
 ac dec 20 10 1g
+set run5 = "$curplot"
 alter vpcal acmag = 0
 alter ipcal acmag = 1
 ac dec 20 10 1g
-wrdata stab_cal.txt ac5.v(kout) ac5.i(vpcal) ac6.v(kout) ac6.i(vpcal)
+set run6 = "$curplot"
+wrdata stab_cal.txt {$run5}.v(kout) {$run5}.i(vpcal) {$run6}.v(kout) {$run6}.i(vpcal)
+let op_drift_uv = $op_drift
+print op_drift_uv
 .endc
 .end

@@ -6,6 +6,24 @@ ORTAB temperature coefficient at the default PTAT code
 * Hold the code found at the corner's temperature, sweep from 27 C to -20 C and to 85 C
 * Each sweep starts at 27 C, where the replay's operating points converge, and carries its solution
 * along: a fresh operating point at -20 C can lose source stepping on some dies.
+op
+* Check the point: repeat it with twice the transient fallback; a point found by iteration
+* or source stepping repeats exactly, a fallback only if it had settled
+let check0 = v(xip.xtop.na)
+set check0 = "$&check0"
+let check1 = v(xip.xtop.nb)
+set check1 = "$&check1"
+let check2 = v(xip.xtop.ld2)
+set check2 = "$&check2"
+let check3 = v(vref)
+set check3 = "$&check3"
+optran 1 0 1 100n 400u 0
+op
+let drift = (abs(v(xip.xtop.na) - $check0) + abs(v(xip.xtop.nb) - $check1) + abs(v(xip.xtop.ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+let worst = $op_drift
+let worst = (worst + drift + abs(worst - drift)) / 2
+set op_drift = "$&worst"
+optran 1 0 1 100n 200u 0
 dc temp 27 -20 -4.7
 let cold_max = vecmax(v(vref))
 let cold_min = vecmin(v(vref))
@@ -28,5 +46,7 @@ print tc_ppm vref_span_mv
 * Op-amp input error over the sweep, the code held
 let held_offset_mv = max(vecmax(abs(v(xip.xtop.nb) - v(xip.xtop.na))), $cold_held) * 1000
 print held_offset_mv
+let op_drift_uv = $op_drift
+print op_drift_uv
 .endc
 .end

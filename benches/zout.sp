@@ -8,6 +8,23 @@ iout 0 vref dc 0 ac 0
 .control
 * Calibrated RUN: impedance at vref, 10 pF included, from 1 A of AC current
 op
+* Check the point: repeat it with twice the transient fallback; a point found by iteration
+* or source stepping repeats exactly, a fallback only if it had settled
+let check0 = v(xip.xtop.na)
+set check0 = "$&check0"
+let check1 = v(xip.xtop.nb)
+set check1 = "$&check1"
+let check2 = v(xip.xtop.ld2)
+set check2 = "$&check2"
+let check3 = v(vref)
+set check3 = "$&check3"
+optran 1 0 1 100n 400u 0
+op
+let drift = (abs(v(xip.xtop.na) - $check0) + abs(v(xip.xtop.nb) - $check1) + abs(v(xip.xtop.ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+let worst = $op_drift
+let worst = (worst + drift + abs(worst - drift)) / 2
+set op_drift = "$&worst"
+optran 1 0 1 100n 200u 0
 let above = v(vref) + 1e-3
 let below = v(vref) - 1e-3
 set vref_above = "$&above"
@@ -34,5 +51,7 @@ let i_fed_na = $fed
 let i_drawn_na = abs(i_drawn) * 1e9
 let i_load_max_na = (i_fed_na + i_drawn_na - abs(i_fed_na - i_drawn_na)) / 2
 print i_fed_na i_drawn_na i_load_max_na
+let op_drift_uv = $op_drift
+print op_drift_uv
 .endc
 .end

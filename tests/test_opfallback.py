@@ -1,4 +1,4 @@
-"""Operating points that ngspice finds only by its transient fallback must fail every DC bench."""
+"""Operating points that ngspice finds only by its transient fallback count only when checked."""
 
 import math
 import re
@@ -17,6 +17,8 @@ import rundeck  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 DECK = ROOT / "tests/cases/op_fallback.sp"
+CHECKED = ROOT / "tests/cases/op_fallback_checked.sp"
+SLOW = ROOT / "tests/cases/op_fallback_slow.sp"
 
 # A running-state deck of a command bench at tt, as ngspice 45 logged it (abridged)
 CONVERGED = """
@@ -37,16 +39,20 @@ FELL_BACK = CONVERGED.replace("Note: Source stepping completed\n", "Warning: sou
                               "Note: Transient op started\nNote: Transient op finished successfully\n")
 
 
+CHECKED_FALLBACK = FELL_BACK.replace("supply_dc_ua = 2.179000e+01\n",
+                                     "supply_dc_ua = 2.179000e+01\nop_drift_uv = 7.0e+00\n")
+
+
 def project_init():
     """The .spiceinit lines that signoff adds for this project."""
     config = tomllib.loads((ROOT / "signoff/ortab.toml").read_text())
     return config["spice"]["init"]
 
 
-def run_deck(folder, init):
+def run_deck(folder, init, deck=DECK):
     folder.mkdir()
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True, text=True, timeout=120)
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set numdgt=10", *init]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
     output = done.stdout + done.stderr
     (folder / "op_fallback.log").write_text(output)
     return done.returncode, output
@@ -67,14 +73,31 @@ def test_canned_log_passes_without_fallback():
     rundeck.check_output("running", CONVERGED)
 
 
-def test_canned_log_with_fallback_fails():
-    with pytest.raises(MeasureError, match="Transient op|stepping failed"):
+def test_canned_log_with_unchecked_fallback_fails():
+    with pytest.raises(MeasureError, match="unchecked"):
         rundeck.check_output("running", FELL_BACK)
 
 
-def test_unfinished_source_stepping_fails():
+def test_canned_log_with_checked_fallback_passes_and_a_large_drift_fails():
+    rundeck.check_output("running", CHECKED_FALLBACK)
+    with pytest.raises(MeasureError, match="not settled"):
+        rundeck.check_output("running", CHECKED_FALLBACK.replace("op_drift_uv = 7.0e+00", "op_drift_uv = 4.0e+01"))
+    with pytest.raises(MeasureError, match="not a number"):
+        rundeck.check_output("running", CHECKED_FALLBACK.replace("op_drift_uv = 7.0e+00", "op_drift_uv = nan"))
+
+
+def test_worst_drift_is_taken_in_either_order():
+    both = CHECKED_FALLBACK.replace("op_drift_uv = 7.0e+00", "op_drift_uv = 3.0e+00\nop_drift_uv = 3.0e+01")
+    with pytest.raises(MeasureError, match="not settled"):
+        rundeck.check_output("running", both)
+    both = CHECKED_FALLBACK.replace("op_drift_uv = 7.0e+00", "op_drift_uv = 3.0e+01\nop_drift_uv = 3.0e+00")
+    with pytest.raises(MeasureError, match="not settled"):
+        rundeck.check_output("running", both)
+
+
+def test_unfinished_source_stepping_fails_unless_checked():
     cut = CONVERGED.replace("Note: Source stepping completed\n", "")
-    with pytest.raises(MeasureError, match="source stepping"):
+    with pytest.raises(MeasureError, match="unchecked"):
         rundeck.check_output("running", cut)
 
 
@@ -91,8 +114,17 @@ def test_garbled_or_missing_log_fails(tmp_path):
         rundeck.check_log(log)
 
 
-def test_project_switches_the_fallback_off():
-    assert any(re.fullmatch(r"optran\s+1\s+0\s+1\s+0(\.0*)?\s+\S+\s+0", line.strip()) for line in project_init())
+def seconds(text):
+    scale = {"n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_project_fallback_is_a_long_power_up():
+    found = [re.fullmatch(r"optran\s+1\s+0\s+1\s+(\S+)\s+(\S+)\s+0", line.strip()) for line in project_init()]
+    found = [match for match in found if match]
+    assert len(found) == 1
+    step, total = (seconds(value) for value in found[0].groups())
+    assert 0 < step <= 1e-6 and total >= 100e-6
 
 
 def test_tiny_deck_really_falls_back_and_fails(tmp_path):
@@ -106,14 +138,41 @@ def test_tiny_deck_really_falls_back_and_fails(tmp_path):
     assert "Transient op finished successfully" in output
     printed = float(re.search(r"^v\(n\) = (\S+)", output, re.M)[1])
     print(f"fallback printed v(n) = {printed:.6f} V; the operating point is {true_solution():.6f} V")
-    with pytest.raises(MeasureError, match="stepping failed|Transient op"):
+    with pytest.raises(MeasureError, match="unchecked"):
         rundeck.check_log(tmp_path / "plain/op_fallback.log")
 
-    # Run it with the project's settings: ngspice stops on the failed operating point
+    # Run it with the project's settings: the fallback runs, and an unchecked point still fails
     print(f"running {DECK.name} with the project's .spiceinit lines {project_init()}")
     returncode, output = run_deck(tmp_path / "project", project_init())
-    assert "Transient op" not in output
-    assert re.search(r"^Error: The operating point could not be simulated", output, re.M)
-    assert not re.search(r"^v\(n\) = ", output, re.M)
-    with pytest.raises(MeasureError):
+    assert "Transient op finished successfully" in output
+    with pytest.raises(MeasureError, match="unchecked"):
         rundeck.check_log(tmp_path / "project/op_fallback.log")
+
+
+def bounded_solution():
+    """Where the checked decks' currents balance: 15 mA against the tanh branch near 0.8 V."""
+    def excess(v):
+        return 10e-3 * math.exp(-((v - 0.1) / 0.05) ** 2) + 20e-3 * (1 + math.tanh((v - 0.8) / 50e-3)) - 15e-3
+    low, high = 0.6, 0.9
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return low
+
+
+def test_checked_fallback_lands_on_the_solution_and_an_unsettled_one_fails(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is needed for this test")
+
+    print(f"running {CHECKED.name}: a settled fallback, repeated")
+    returncode, output = run_deck(tmp_path / "checked", project_init(), CHECKED)
+    assert returncode == 0 and "Transient op finished successfully" in output
+    printed = float(re.search(r"^v\(n\) = (\S+)", output, re.M)[1])
+    print(f"checked fallback printed v(n) = {printed:.6f} V; the operating point is {bounded_solution():.6f} V")
+    assert abs(printed - bounded_solution()) < 10e-6
+    rundeck.check_log(tmp_path / "checked/op_fallback.log")
+
+    print(f"running {SLOW.name}: a fallback that has not settled in 200 us")
+    returncode, output = run_deck(tmp_path / "slow", project_init(), SLOW)
+    with pytest.raises(MeasureError, match="not settled"):
+        rundeck.check_log(tmp_path / "slow/op_fallback.log")
