@@ -20,7 +20,23 @@ iprobe 0 ld2 dc 0 ac 0
 
 .control
 set wr_singlescale
+optran 1 0 1 100n 200u 0
 op
+* Check the point: repeat it with twice the transient fallback; a point found by iteration
+* or source stepping repeats exactly, a fallback only if it had settled
+let check0 = v(na)
+set check0 = "$&check0"
+let check1 = v(nb)
+set check1 = "$&check1"
+let check2 = v(ld2)
+set check2 = "$&check2"
+let check3 = v(t16)
+set check3 = "$&check3"
+optran 1 0 1 100n 400u 0
+op
+let op_drift_uv = (abs(v(na) - $check0) + abs(v(nb) - $check1) + abs(v(ld2) - $check2) + abs(v(t16) - $check3)) * 1e6
+print op_drift_uv
+optran 1 0 1 100n 200u 0
 let vg_v = v(vg)
 let supply_ua = -i(vdd) * 1e6
 let split_mv = (v(nb) - v(na)) * 1000

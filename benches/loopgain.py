@@ -50,10 +50,11 @@ def main(argv=None):
             print(f"{figure} = {value:.4g}")
 
     # Gain of the reference loop at DC, with the 10 pF load
+    reference = next(iter(loops))
     try:
-        level = dc_gain_db(*loop_gain(folder / "stab_run.txt"))
+        level = dc_gain_db(*loop_gain(folder / reference))
     except MeasureError as error:
-        print(f"Error: stab_run.txt: {error}")
+        print(f"Error: {reference}: {error}")
         return 1
     print(f"dc_gain_db = {level:.4g}")
     return 0

@@ -158,23 +158,27 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        transient from zero (optran) and reports no error, so a DC replay can print a false residual
        or sigma.
      - major
-     - The fallback is switched off for every ngspice run that signoff starts, decks and command
-       benches alike (``optran 1 0 1 0 10u 0`` in the ``[spice]`` init of ``signoff/ortab.toml``).
-       Such an operating point is then an ngspice error, which voids the run, and no figure of it
-       is judged. The command benches also fail any log that shows the fallback, an unfinished
-       source stepping or no analysis (``benches/rundeck.py``). Nothing is recovered: ``tc``
-       instead sweeps out from 27 C, so that its operating points at -20 C follow on from a
-       converged one.
-     - ``tests/test_opfallback.py``: canned logs with and without the fallback, garbled and missing
-       logs, and ``tests/cases/op_fallback.sp``, which really falls back (it prints 0.797302 V where
-       the operating point is 0.797406 V) and fails with the project's settings. Before the
-       change, ``cal`` at ff_hot with vdd 1.08 V (30 seeds) took the code-63 operating point from
-       the fallback in all 30 seeds (``trim_half_range_mv`` 5.43 mV on seed 1) and failed seed 4
-       outright. With the fallback off, the first-cut circuit still converged in every CI-corner
-       DC bench (``noise``, ``tc`` with 30 seeds, ``tcbest``, ``line``, ``stab``, ``caltran``,
-       ``cal`` with 30 seeds, ``startup``, ``wake``) with the same figures as before. After the
-       trim revision the same crossing calibrates every seed (residual 0.039 mV on seed 1) but
-       the code-0 operating point of the trim range fails, so each run is void (pending).
+     - First the fallback was switched off (``optran 1 0 1 0 10u 0``), so that such a point was an
+       ngspice error. With the core drawn, source stepping from zero failed at random points of a
+       replay (the code-63 point of the trim range at ff_hot, one CAL decision at ss_cold, the
+       code-0 point on two of 30 ss_cold dies), so the runs were void. Now the fallback stays as
+       a power-up of 200 us (``optran 1 0 1 100n 200u 0``), and every DC bench repeats each of its
+       operating points with a fallback of 400 us and prints the largest change of ``na``,
+       ``nb``, ``ld2`` and ``vref`` as ``op_drift_uv``. A point found by iteration or source
+       stepping repeats to ngspice's own tolerance, a fallback only if it had settled. The rows
+       ``op_drift_*`` hold it to 20 uV; the command benches refuse a fallback that the deck did
+       not check or that moved more (``benches/rundeck.py``). ``cal`` reaches the code ends of
+       the trim range by a transient from code 32 and reads each level once it has settled, and
+       ``tc`` sweeps out from 27 C.
+     - ``tests/test_opfallback.py``: canned logs with an unchecked, a checked and an unsettled
+       fallback, the worst drift in either order, garbled and missing logs;
+       ``tests/cases/op_fallback.sp``, which falls back (0.797302 V against 0.797406 V) and fails
+       unchecked; ``op_fallback_checked.sp``, whose checked fallback lands within 2 uV of the
+       solution, and ``op_fallback_slow.sp``, whose fallback has not settled and fails. Before
+       the first change, ``cal`` at ff_hot with vdd 1.08 V took the code-63 point from the
+       fallback on all 30 seeds (``trim_half_range_mv`` 5.43 mV on seed 1). On the drawn core,
+       ``signoff sim`` of every DC bench at ss_cold and ff_hot (nominal die) gave ``op_drift_uv``
+       of 1.3 to 8.1 uV, with four checked fallbacks in ``cal`` at ss_cold.
    * - T1
      - With the unit diode kept at 0.5u/30u, ``vu`` falls to 74 mV (2.4 VT) at ff and 85 C, where
        the sinks carry 17 % more than the diode, so the step still grows about 13 % hot at ff.
