@@ -218,7 +218,9 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        32: 17.8 and 12.2 us). ``startup`` after a 1 us ramp gives 12.9 and 13.7 us at ss_cold and
        2.5 and 6.0 us at ff_hot (code 32: 4.4 and 3.9 us). Supply current at the start of
        ``wake``: 0.24 uA at ff_hot, as at code 32, so the DAC adds nothing in the zero-current
-       state. The start-up's release threshold was not measured (pending).
+       state. ``release`` (vg held by a bench source, swept from the running state to vdd) lets the
+       pull-down go at 22.9 % of the running core current at tt, 25.9 % at ss_cold and 17.6 % at
+       ff_hot, so the 4 % point lies inside the pull-down's reach (row ``start_release``, 10 %).
    * - T5
      - The follower's size sets the OTA's headroom, and the plan gave none.
      - record
