@@ -38,7 +38,8 @@ xmlim yb vbn vss vss sg13_lv_nmos w=6u l=4u ng=1
 
 * PTAT share from the vbn leg (about 1 uA, 2u/4u diode)
 * W sets a: fitted on the landed core for a flat step over -20 to 85 C at tt
-xmpt pc vbn vss vss sg13_lv_nmos w=0.6u l=4u ng=1
+* with the unit cascoded; 0.6u suited the uncascoded unit, whose diode error it also took up
+xmpt pc vbn vss vss sg13_lv_nmos w=0.9u l=4u ng=1
 
 * Sum, 21 units of the 2u/8u mirror device, so the DAC's copy is 1/21
 xmpc pc pc vdd vdd sg13_lv_pmos w=42u l=8u ng=21
@@ -49,42 +50,55 @@ xmpc pc pc vdd vdd sg13_lv_pmos w=42u l=8u ng=21
 * Reference, about 62 nA at tt 27 C
 xref vdd vss vg vbn na fg fg pc ortab_trimref
 * 2u/8u, 16 um2: sigma(Vt) near 0.55 mV, long L for the unequal Vds against pc
-xmp2 vu pc vdd vdd sg13_lv_pmos w=2u l=8u ng=1
+xmp2 vc pc vdd vdd sg13_lv_pmos w=2u l=8u ng=1
 
-* Unit diode, 32 units
+* Unit diode, 32 units, under its cascode diode
 * A unit is three 0.5u/10u in series on one gate (0.5u/30u, near 2 nA).
-* The diode runs at Vds = vu, the sinks at ld. The low W/L lifts vu to
-* 0.16 V at tt (84 mV at ff 85 C), so the copy is 3 % high at tt and 14 %
-* at ff 85 C, where a 0.1 W/L unit would leave vu near VT.
-* 15 um2 holds sigma(I)/I near 3 % a unit; 0.5u of drain keeps ld near
-* 0.35 fF a unit.
+* 15 um2 holds sigma(I)/I near 3 % a unit.
+* vu falls to 75 mV (2.4 VT) at ff 85 C, where a stack with its drain at ld
+* carried 17 % more than the diode. Every sink therefore has a copy of xmuk
+* on top, whose source sits within 2 mV of vu there, so each stack sees the
+* diode's own Vds.
+* Thick oxide, because its VGS (0.35 V at ff 85 C, 0.65 V at ss -20 C)
+* keeps the diode-connected cascode saturated, where a thin-oxide device at
+* this density falls under 4 VT. 0.5u/0.5u a unit puts one 0.5u drain a
+* unit on ld and leaves xmp2 0.18 V at ss, -20 C, 1.08 V. At 0.5u/2u the
+* operating point at ss_cold lost source stepping.
+xmuk vc vc vu vss sg13_hv_nmos w=16u l=0.5u ng=32
 xmua vu vu mua vss sg13_lv_nmos w=16u l=10u ng=32
 xmub mua vu mub vss sg13_lv_nmos w=16u l=10u ng=32
 xmuc mub vu vss vss sg13_lv_nmos w=16u l=10u ng=32
 
-* Binary sinks, bit k = 2^k units
-xms0a s0 vu m0a vss sg13_lv_nmos w=0.5u l=10u ng=1
+* Binary sinks, bit k = 2^k units, each under its cascode on vc
+xms0a c0 vu m0a vss sg13_lv_nmos w=0.5u l=10u ng=1
 xms0b m0a vu m0b vss sg13_lv_nmos w=0.5u l=10u ng=1
 xms0c m0b vu vss vss sg13_lv_nmos w=0.5u l=10u ng=1
-xms1a s1 vu m1a vss sg13_lv_nmos w=1u l=10u ng=2
+xmsk0 s0 vc c0 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xms1a c1 vu m1a vss sg13_lv_nmos w=1u l=10u ng=2
 xms1b m1a vu m1b vss sg13_lv_nmos w=1u l=10u ng=2
 xms1c m1b vu vss vss sg13_lv_nmos w=1u l=10u ng=2
-xms2a s2 vu m2a vss sg13_lv_nmos w=2u l=10u ng=4
+xmsk1 s1 vc c1 vss sg13_hv_nmos w=1u l=0.5u ng=2
+xms2a c2 vu m2a vss sg13_lv_nmos w=2u l=10u ng=4
 xms2b m2a vu m2b vss sg13_lv_nmos w=2u l=10u ng=4
 xms2c m2b vu vss vss sg13_lv_nmos w=2u l=10u ng=4
-xms3a s3 vu m3a vss sg13_lv_nmos w=4u l=10u ng=8
+xmsk2 s2 vc c2 vss sg13_hv_nmos w=2u l=0.5u ng=4
+xms3a c3 vu m3a vss sg13_lv_nmos w=4u l=10u ng=8
 xms3b m3a vu m3b vss sg13_lv_nmos w=4u l=10u ng=8
 xms3c m3b vu vss vss sg13_lv_nmos w=4u l=10u ng=8
-xms4a s4 vu m4a vss sg13_lv_nmos w=8u l=10u ng=16
+xmsk3 s3 vc c3 vss sg13_hv_nmos w=4u l=0.5u ng=8
+xms4a c4 vu m4a vss sg13_lv_nmos w=8u l=10u ng=16
 xms4b m4a vu m4b vss sg13_lv_nmos w=8u l=10u ng=16
 xms4c m4b vu vss vss sg13_lv_nmos w=8u l=10u ng=16
-xms5a s5 vu m5a vss sg13_lv_nmos w=16u l=10u ng=32
+xmsk4 s4 vc c4 vss sg13_hv_nmos w=8u l=0.5u ng=16
+xms5a c5 vu m5a vss sg13_lv_nmos w=16u l=10u ng=32
 xms5b m5a vu m5b vss sg13_lv_nmos w=16u l=10u ng=32
 xms5c m5b vu vss vss sg13_lv_nmos w=16u l=10u ng=32
+xmsk5 s5 vc c5 vss sg13_hv_nmos w=16u l=0.5u ng=32
 * half-LSB unit: one unit sunk from ld2 alone is half a differential step
-xmsha sh vu mha vss sg13_lv_nmos w=0.5u l=10u ng=1
+xmsha ch vu mha vss sg13_lv_nmos w=0.5u l=10u ng=1
 xmshb mha vu mhb vss sg13_lv_nmos w=0.5u l=10u ng=1
 xmshc mhb vu vss vss sg13_lv_nmos w=0.5u l=10u ng=1
+xmskh sh vc ch vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * Bit complements on vdd
 * small static gates, their only load is one switch gate

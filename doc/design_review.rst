@@ -147,7 +147,7 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - The unit now comes from ``ortab_trimref``: V_D1 over R_Y (an OTA on ``na`` and a follower
        onto 280 kOhm of rppd) plus a PTAT share from ``vbn``, summed and copied 1/21 into the unit
        diode, so that the unit times R1 holds over temperature. The PTAT share was fitted on the
-       landed core for a flat step at tt. T1 to T5 give the details; T1 stays open at ff.
+       landed core for a flat step at tt. T1 to T5 give the details; the unit was cascoded for T1.
      - Project rows ``tc_samples`` (at most 200 ppm/C) and ``held_offset`` (stretch, 1 mV) on 30
        seeds at tt. Before: worst 99.5 ppm/C (seed 21), nominal 64.1, held error 0.443 mV. After:
        worst 71.9 ppm/C (seed 16), nominal 65.2, so 6.8 ppm/C apart; seed 21 68.8 ppm/C; held
@@ -179,22 +179,26 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - With the unit diode kept at 0.5u/30u, ``vu`` falls to 74 mV (2.4 VT) at ff and 85 C, where
        the sinks carry 17 % more than the diode, so the step still grows about 13 % hot at ff.
      - major
-     - Not fixed. Units with 8 times lower W/L (0.2u/96u) held ``vu`` at 0.125 V (4.0 VT) and the
-       span at ff_hot to 2.9 %, but they broke the CAL transient at ss_cold (timestep too small at
-       a code step), and 4 times lower broke an operating point there (doc/failures.md). They were
-       taken out. A cascode that sets the diode stack's Vds apart from ``vu`` is the fix left, and
-       it is on the pending list (``trim_unit_ff``).
-     - ``trimref`` step at -20, 27 and 85 C: ff_hot 119.9, 119.3, 131.1 uV (9.9 %); tt 123.4,
-       122.2, 123.4 uV (1.0 %); ss_cold 127.1, 125.8, 123.8 uV (2.7 %).
+     - Fixed. Every sink has a thick-oxide cascode (sg13_hv_nmos, 0.5u/0.5u a unit) with its
+       gate on ``vc``, and a diode-connected copy of it sits between ``xmp2`` and the diode stack,
+       so each stack sees ``vu`` as its Vds. The PTAT share was refitted from 0.6u/4u to 0.9u/4u,
+       because it had also taken up the diode error at tt. Lower-W/L units (0.2u/96u) had held
+       the span but broke the CAL transient at ss_cold, and 0.5u/2u cascodes lost source stepping
+       there (doc/failures.md).
+     - ``trimref`` step at -20, 27 and 85 C: ff_hot 128.5, 128.7, 127.9 uV (0.63 %, was 9.8 %);
+       tt 131.7, 132.4, 131.6 uV (0.57 %, was 1.2 %); ss_cold 134.0, 135.2, 135.0 uV (0.89 %,
+       was 3.0 %). ``caltran`` at ss_cold (``pytest tests/test_caltran.py -k ss_cold``) passes
+       with no wrong decision. ``cal`` on the nominal die: ``trim_half_range_mv`` 4.14, 4.13 and
+       4.01 at tt, ss_cold and ff_hot, against 2.2 mV for 4 sigma of 0.55 mV.
    * - T2
      - The plan's a = 3.3 R1/R_Y came from a V_D1 slope of -0.66 mV/K; the landed core gives
        -0.55 mV/K, so V_BG rose 2.5 % over the range.
      - record
-     - a fitted on the landed circuit with the step itself as the target: ``xmpt`` 0.6u/4u on the
-       1 uA ``vbn`` leg, about 0.3 uA. The fit lands below the review's 2.76 R1/R_Y because it also
-       takes up the unit diode's Vds effect at tt, R_Y's own TC (rppd at 170 ppm/K against about
-       7 ppm/K for R1 with its heads) and the drop across the limit.
-     - ``trimref`` prints ``step_span_pct``: 1.0 % at tt (123.4 and 123.4 uV at -20 and 85 C).
+     - a fitted on the landed circuit with the step itself as the target: ``xmpt`` 0.9u/4u on the
+       1 uA ``vbn`` leg (0.6u/4u before the unit was cascoded for T1). The fit also takes up
+       R_Y's own TC (rppd at 170 ppm/K against about 7 ppm/K for R1 with its heads) and the drop
+       across the limit.
+     - ``trimref`` prints ``step_span_pct``: 0.57 % at tt (131.7 and 131.6 uV at -20 and 85 C).
    * - T3
      - In CAL the keeper's offset moves the core current, and only the PTAT share of the unit
        follows it, so a correction found in CAL is off in RUN by about 0.6 of the current change.

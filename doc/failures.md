@@ -151,6 +151,28 @@ with the 0.5u/30u units and the rest of the revision it ran through. The longer 
 units), through the larger gate load on `vu`. The units are back at 0.5u/30u. The cause of the
 transient failure inside the long narrow devices was not found.
 
+## Trim unit diode below 4 VT at ff and 85 C (cascoded unit)
+
+The step still grew 9.8 % from 27 to 85 C at ff_hot (`trimref` 119.5, 118.6 and 130.3 uV at
+-20, 27 and 85 C), because the unit diode ran at `vu` (72 mV at ff and 85 C) while the sinks sat at
+`ld` (0.31 to 0.37 V over the corners). Two attempts cascoded the sinks and the diode alike.
+
+1. A thick-oxide cascode (sg13_hv_nmos, 0.5u/2u a unit) on every sink, with its gate on `vc`, and a
+   diode-connected copy of it between `xmp2` and the diode stack. Each stack then sees `vu` as its
+   Vds (the bit-5 stack's drain sat 0.2 mV under `vu` at ff and 85 C). With the PTAT share left at
+   0.6u/4u the step tilted the other way (span 4.8 % at ff_hot, 4.4 % at tt, 3.7 % at ss_cold),
+   since that share had also taken up the diode error at tt. With the share refitted to 0.9u/4u the
+   span was 0.33 %, 0.51 % and 0.88 %, but the first operating point of `caltran` and `cal` at ss_cold
+   lost source stepping, and the transient fallback stopped with "timestep too small". Dropped.
+2. The same with the cascodes at 0.5u/0.5u. Source stepping converged at ss_cold, and `trimref`
+   gave a span of 0.63 % at ff_hot (128.5, 128.7, 127.9 uV), 0.57 % at tt (131.7, 132.4,
+   131.6 uV) and 0.89 % at ss_cold (134.0, 135.2, 135.0 uV). `caltran` at ss_cold ran through with
+   no wrong decision (code 31), and `cal` on the nominal die gave a trim half-range of 4.14, 4.13 and
+   4.01 mV at tt, ss_cold and ff_hot (LSB 132.4, 134.0 and 127.9 uV). Kept.
+
+No third attempt was needed. The refitted share raises the step by about 8 % at tt, which
+stays far inside the residual limit.
+
 ## CAL transient at ss_cold decides one code against the DC replay
 
 After the revision, `caltran` at ss_cold (`pytest tests`) runs through but reports one wrong
