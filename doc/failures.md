@@ -168,7 +168,8 @@ The step still grew 9.8 % from 27 to 85 C at ff_hot (`trimref` 119.5, 118.6 and 
    gave a span of 0.63 % at ff_hot (128.5, 128.7, 127.9 uV), 0.57 % at tt (131.7, 132.4,
    131.6 uV) and 0.89 % at ss_cold (134.0, 135.2, 135.0 uV). `caltran` at ss_cold ran through with
    no wrong decision (code 31), and `cal` on the nominal die gave a trim half-range of 4.14, 4.13 and
-   4.01 mV at tt, ss_cold and ff_hot (LSB 132.4, 134.0 and 127.9 uV). Kept.
+   4.01 mV at tt, ss_cold and ff_hot (LSB 132.4, 134.0 and 127.9 uV). `caltran` at tt and
+   ff_hot also passed, and `wake` at ss_cold (code 32) took 18.6 us. Kept.
 
 No third attempt was needed. The refitted share raises the step by about 8 % at tt, which
 stays far inside the residual limit.
