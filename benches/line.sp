@@ -71,6 +71,8 @@ let top0 = bit0 * 1.2
 let end0 = bit0 * 0.5
 alter @vt0[pwl] = [ 0 $&top0 2m $&top0 16m $&end0 ]
 tran 10u 16m
+set wr_singlescale
+wrdata line_ramp.txt v(vdd) v(vref)
 meas tran vref_held find v(vref) at=2m
 let reference = {$plot_120}.v(vref)
 let start_error = abs(vref_held - reference)

@@ -25,6 +25,11 @@ optran 1 0 1 100n 200u 0
 alter vdd acmag = 1
 noise v(vref) vdd dec 20 100 100k 1
 let vn_out_uv = onoise_total * 1e6
+set totals = $curplot
+setplot previous
+set wr_singlescale
+wrdata noise_spectrum.txt onoise_spectrum
+setplot $totals
 print vn_out_uv
 let op_drift_uv = $op_drift
 print op_drift_uv

@@ -25,6 +25,8 @@ let worst = (worst + drift + abs(worst - drift)) / 2
 set op_drift = "$&worst"
 optran 1 0 1 100n 200u 0
 dc temp 27 -20 -4.7
+set wr_singlescale
+wrdata tc_cold.txt v(vref)
 let cold_max = vecmax(v(vref))
 let cold_min = vecmin(v(vref))
 let cold_sum = mean(v(vref)) * length(v(vref))
@@ -36,6 +38,7 @@ set cold_sum = "$&cold_sum"
 set cold_count = "$&cold_count"
 set cold_held = "$&cold_held"
 dc temp 27 85 5.8
+wrdata tc_hot.txt v(vref)
 let vref_max = max(vecmax(v(vref)), $cold_max)
 let vref_min = min(vecmin(v(vref)), $cold_min)
 let vref_mean = (mean(v(vref)) * length(v(vref)) + $cold_sum) / (length(v(vref)) + $cold_count)

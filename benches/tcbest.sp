@@ -58,6 +58,23 @@ end
 let tc_ppm = $best_tc
 let best_ptat_code = $best_code
 print tc_ppm best_ptat_code
+
+* Vref over temperature at the best code, for the datasheet
+let level = (floor($best_code / 16)) * $ortab_hi
+alter vp4 dc = $&level
+let level = (floor($best_code / 8) - 2 * floor($best_code / 16)) * $ortab_hi
+alter vp3 dc = $&level
+let level = (floor($best_code / 4) - 2 * floor($best_code / 8)) * $ortab_hi
+alter vp2 dc = $&level
+let level = (floor($best_code / 2) - 2 * floor($best_code / 4)) * $ortab_hi
+alter vp1 dc = $&level
+let level = ($best_code - 2 * floor($best_code / 2)) * $ortab_hi
+alter vp0 dc = $&level
+set wr_singlescale
+dc temp 27 -20 -4.7
+wrdata tcbest_cold.txt v(vref)
+dc temp 27 85 5.8
+wrdata tcbest_hot.txt v(vref)
 let op_drift_uv = $op_drift
 print op_drift_uv
 .endc
