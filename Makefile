@@ -7,7 +7,7 @@ MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 CORNERS := tt ss ff
 
-.PHONY: all netlists check-netlists layout char test kit-rules pending signoff agreement check run crossings clean
+.PHONY: all netlists check-netlists layout char test kit-rules pending signoff agreement check run crossings plots clean
 
 all: logic netlists layout
 
@@ -86,6 +86,16 @@ crossings:
 # The whole circuit at typical: Vref, trim code and ready time
 run: all
 	signoff sim signoff/ortab.toml whole --corner tt
+
+# Datasheet curves from the last signoff run (make check or signoff run), with matplotlib in a
+# venv of their own; the layout plot runs under KLayout's Python
+PLOT_VENV := $(BUILD)/plot-venv
+plots:
+	test -x $(PLOT_VENV)/bin/python || { $(PYTHON) -m venv $(PLOT_VENV) && \
+		$(PLOT_VENV)/bin/pip install --quiet "numpy>=1.24" "matplotlib>=3.7"; }
+	$(PLOT_VENV)/bin/python doc/plot_curves.py
+	$(PLOT_VENV)/bin/python doc/plot_whole.py
+	$(PYTHON_EXE) doc/plot_layout.py
 
 clean:
 	rm -rf $(BUILD)
