@@ -7,7 +7,7 @@ MODELS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 CORNERS := tt ss ff
 
-.PHONY: all netlists check-netlists layout char test kit-rules pending signoff agreement check run crossings clean
+.PHONY: all netlists check-netlists layout char test kit-rules flow pending signoff agreement check run crossings clean
 
 all: logic netlists layout
 
@@ -60,6 +60,10 @@ signoff: all
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
 	done
+
+# The logic through the kit's OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Items not met or not built yet
 pending:

@@ -137,8 +137,8 @@ module ortab_cal (
 
 endmodule
 
-// Latch-based clock gate; the kit's sg13g2_lgcp_1 is meant to take its place in synthesis,
-// whose flow is not written yet
+// Latch-based clock gate. The flow's synthesis (flow/clock_gate.tcl) puts the kit's
+// sg13g2_lgcp_1 in its place, and the flow fails unless that cell clocks every register.
 // The gate stays in the file of its only user.
 /* verilator lint_off DECLFILENAME */
 module ortab_cal_cg (

@@ -103,6 +103,15 @@ Build everything, run the tests and sign off every configuration in `signoff/` (
 
 `make char` alone runs the DTMOST characterisation (doc/dtmost.md), and
 `signoff sim signoff/ortab.toml BENCH --corner CORNER` runs one bench at one corner.
+
+`make flow` takes the calibration logic through the kit's OpenROAD flow (ORFS at `$FLOW_HOME`,
+platform ihp-sg13g2) into build/flow, times the routed block with OpenSTA at the slow and fast
+Liberty corners with a 5% derate, and runs the kit's DRC deck on it, in about 2 minutes. Its
+figure leaves out only the kit's density and fill coverage rules (AFil.g, AFil.g1 to AFil.g3,
+GFil.g, the .j and .k rules of Metal1 to Metal5, and TM1.c, TM1.d, TM2.c and TM2.d), which a
+block this small can't meet alone. They are settled by the chip-level fill and judged only on a
+finished tile, and every other rule of the deck, antenna and extra rules included, is counted.
+
 `make crossings` runs each block's shortest bench at the crossings of the ranges that CI leaves
 out, about 35 minutes with two threads, and writes doc/crossings.md.
 
@@ -145,6 +154,7 @@ run above (which is why `settle` reads 80.9 us there), so use it once `ready` is
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `ortab_rchain.spice` is typed out by `ortab_rchain.py` |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
+| `flow/` | the logic's OpenROAD configuration, constraints, clock-gate swap and timing script |
 | `benches/` | ngspice decks and the scripts of the command benches and their measurements |
 | `benches/dev/` | block benches run while each block was sized, some with ideal sources at the block's inputs; CI does not run them and their figures are not results |
 | `char/` | DTMOST characterisation deck and extraction |
