@@ -280,3 +280,35 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - ``zout`` (AC current into ``vref`` of the calibrated die, and a DC current swept both
        ways): 66.3 kOhm and 15.1 nA (tt), 89.6 kOhm and 11.1 nA (ss_cold), 59.8 kOhm and
        16.7 nA (ff_hot); 59.8 to 89.6 kOhm and 11.1 nA at worst over the crossings.
+   * - M1
+     - The real-number model needs the DTMOST's ideality over the core's whole current range. Taken
+       as one secant above the reference current (5 and 6.25 uA), it left the model 0.92 mV low at
+       -20 C, where the core runs at 4.25 uA.
+     - minor
+     - The model bench feeds three extracted cores (4, 5 and 6.25 uA, sources off) and fits the
+       ideality and its curvature against ln I for D1 and for D2. The model solves
+       I R1 = delta-V(I) + error, so the op-amp's input error reaches Vref with the gain
+       (R2 + r_D1) / (R1 - r_D1 + r_D2), 3.6 at the default tap rather than the 4.6 that
+       (R2 + r_D) / R1 suggests. With a raw offset sigma of 0.57 mV it accounts for the 2.1 mV of
+       Vref sigma before calibration.
+     - ``model`` (``signoff sim signoff/ortab.toml model``): ``vref_err_mv`` 0.47 (tt), 0.56
+       (ss_cold), 0.39 (ff_hot), 1.06 at tt with the secant. ``offset_gain`` from codes 24 and
+       40: 3.64, 3.62 and 3.66. ``tests/test_model.py`` checks the gain against the hand formula.
+   * - M2
+     - The trim step is fitted between codes 24 and 40; at the code ends the DAC's error departs
+       from that straight line by up to 0.17 mV, which is now the largest part of the model's
+       error on Vref.
+     - record
+     - Kept linear: the logic's search uses the codes near its answer, and 0.17 mV is under a
+       quarter of the 2 mV agreement once multiplied by the offset gain.
+     - ``model`` prints ``error_err_mv``: 0.14 (tt), 0.17 (ss_cold), 0.11 (ff_hot), worst at
+       code 0 or 63.
+   * - M3
+     - A slip in the PTAT tap decoder (its code bits wired in reverse order) selects tap 1
+       instead of 16 at the default code, and no transistor row at a single PTAT code names the
+       cause.
+     - record
+     - Planted as ``tests/faults/ptatsel_bits_reversed.patch``. The model's tap equation and
+       the whole IP then disagree by the 15 units of I R between the taps.
+     - The ``[[fault]]`` entry expects ``model_agreement`` to fail.
+

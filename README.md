@@ -148,6 +148,7 @@ run above (which is why `settle` reads 80.9 us there), so use it once `ready` is
 | `benches/` | ngspice decks and the scripts of the command benches and their measurements |
 | `benches/dev/` | block benches run while each block was sized, some with ideal sources at the block's inputs; CI does not run them and their figures are not results |
 | `char/` | DTMOST characterisation deck and extraction |
+| `model/` | the real-number SystemVerilog model of Vref and a runner that evaluates it at a list of points |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the project's own cases and the planted faults |
 | `doc/` | DTMOST figures, the design review table and the design failures |
