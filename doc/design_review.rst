@@ -310,5 +310,6 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - record
      - Planted as ``tests/faults/ptatsel_bits_reversed.patch``. The model's tap equation and
        the whole IP then disagree by the 15 units of I R between the taps.
-     - The ``[[fault]]`` entry expects ``model_agreement`` to fail.
+     - The ``[[fault]]`` entry expects ``model_agreement`` to fail. ``model`` at tt on a copy
+       with the patch applied: ``vref_err_mv`` 45.8 (0.47 without it).
 
