@@ -103,7 +103,7 @@ Build everything, run the tests and sign off every configuration in `signoff/` (
 
 `make char` alone runs the DTMOST characterisation (doc/dtmost.md). `make model-params` runs the
 model bench at tt and refreshes `tests/cases/ortab_model_tt.params`, the parameters that the tests
-and the logic bench read without a transistor run; CI never runs it. Finally,
+and the logic bench read without a transistor run; CI never runs it.
 `signoff sim signoff/ortab.toml BENCH --corner CORNER` runs one bench at one corner.
 `make crossings` runs each block's shortest bench at the crossings of the ranges that CI leaves
 out, about 35 minutes with two threads, and writes doc/crossings.md.
