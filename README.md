@@ -101,7 +101,9 @@ Build everything, run the tests and sign off every configuration in `signoff/` (
 
     make check
 
-`make char` alone runs the DTMOST characterisation (doc/dtmost.md), and
+`make char` alone runs the DTMOST characterisation (doc/dtmost.md). `make model-params` runs the
+model bench at tt and refreshes `tests/cases/ortab_model_tt.params`, the parameters that the tests
+and the logic bench read without a transistor run; CI never runs it.
 `signoff sim signoff/ortab.toml BENCH --corner CORNER` runs one bench at one corner.
 
 `make flow` takes the calibration logic through the kit's OpenROAD flow (ORFS at `$FLOW_HOME`,
@@ -158,6 +160,7 @@ run above (which is why `settle` reads 80.9 us there), so use it once `ready` is
 | `benches/` | ngspice decks and the scripts of the command benches and their measurements |
 | `benches/dev/` | block benches run while each block was sized, some with ideal sources at the block's inputs; CI does not run them and their figures are not results |
 | `char/` | DTMOST characterisation deck and extraction |
+| `model/` | the real-number SystemVerilog model of Vref and a runner that evaluates it at a list of points |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the project's own cases and the planted faults |
 | `doc/` | DTMOST figures, the design review table and the design failures |
