@@ -38,6 +38,7 @@ module ortab_cal_tb;
   string      reported[$];
   real        lsb_mv;
   real        threshold_mv;
+  real        worst_residual_mv = 0.0;
 
   int         edges;
   logic [5:0] trim_before;
@@ -244,10 +245,11 @@ module ortab_cal_tb;
     ideal_code(best, best_mv);
     check(trim === best, "code reached is the ideal code",
           $sformatf("offset %.4f mV: code %0d, ideal %0d", offset_mv, trim, best));
-    if (in_range)
+    if (in_range) begin
       check(magnitude(error_mv) < lsb_mv, "residual under one LSB",
             $sformatf("offset %.4f mV: %.4f mV at code %0d", offset_mv, error_mv, trim));
-    else
+      if (magnitude(error_mv) > magnitude(worst_residual_mv)) worst_residual_mv = error_mv;
+    end else
       check(trim === 6'd0 || trim === 6'd63, "code pinned at an end outside the range",
             $sformatf("offset %.4f mV: code %0d", offset_mv, trim));
   endtask
@@ -332,7 +334,8 @@ module ortab_cal_tb;
     end
     search("offset +100 LSB", threshold_mv + FarCodes * lsb_mv, 1'b0);
     search("offset -100 LSB", threshold_mv - FarCodes * lsb_mv, 1'b0);
-    $display("offset sweep: %0d cases, %0d failures", cases, failures);
+    $display("offset sweep: %0d cases, %0d failures, worst residual in the range %.4f mV (%.2f LSB)",
+             cases, failures, worst_residual_mv, worst_residual_mv / lsb_mv);
 
     // Reset in each phase, then search again with another offset
     reset_during("reset in WAIT", SyncCycles + 10, threshold_mv + 20.5 * lsb_mv,

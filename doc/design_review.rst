@@ -3,7 +3,8 @@ ORTAB design review
 
 The plan was reviewed before any design work (R1 to R12), and a second reading of the plan and
 the specification added S1 and S2. A review of the first cut, with the nominal die run at
-crossings of the ranges, added V1 to V6. Each row gives the failing case, its severity, the fix or the
+crossings of the ranges, added V1 to V6. L1 to L3 record the calibration logic's own checks of
+R2 and R9 and its planted fault. Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it, with the figure that run gave. Unless a row
 says otherwise, figures are on the schematic, from the runs of ``signoff sim`` named in the row
 (one bench at one corner) or from the CI run of ``signoff run signoff/ortab.toml`` recorded in
@@ -40,7 +41,7 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        decision at any corner; the latest decision came 0.71 us (tt), 0.58 us (ss_cold) and
        0.53 us (ff_hot) after the equaliser let go, of a 2 us window. Seed 3 at tt has a raw
        offset of -1.09 mV, 9 codes below mid-code, and ``whole`` lands on the replay's code 23.
-       The logic bench over offsets across the range waits for the model (pending).
+       The logic's side is row L1.
    * - R3
      - R2/R1 from 0.8/(dΔV/dT) leaves out the slope that the PTAT bias adds to D1, about
        317 ppm/C at the default tap.
@@ -93,7 +94,7 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - minor
      - Half-LSB unit in the DAC, on in RUN only.
      - ``cal`` offset_residual_mv: worst of 30 samples under 1 LSB (README). The logic bench at
-       k LSB + 0.9 LSB waits for the model (pending).
+       k LSB + 0.1, 0.5 and 0.9 LSB is row L2.
    * - R10
      - Kit devices draw their mismatch in instance order, so a different wrapper order makes
        seed k a different die in ``cal`` and ``whole``.
@@ -117,6 +118,41 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - Kept: in CAL ``vg`` belongs to the keeper loop, and the first stage, which holds the trim
        DAC, is the amplifier under calibration.
      - None; this row is the record.
+   * - L1
+     - R2 on the logic's side: an equaliser pulse or a decision edge one cycle out, or a bit kept
+       from the wrong edge, loses a bit that the analog search would have found.
+     - major
+     - None needed. ``eq`` is high in the first cycle of every bit and each trial bit is kept or
+       cleared on its 4th edge, as the README's sequence gives.
+     - Row ``logic_bench`` (``benches/ortab_cal_tb.sv``, the logic with ``model/ortab_model.sv`` in
+       Icarus at 27 C, 1.2 V): every edge of every search is checked against the sequence (``cal``
+       and ``sl_en`` over 6 bits of 4 cycles, ``eq`` in each bit's first cycle, the bit kept from
+       the slicer's decision before its 4th edge, the next one set), over 218 offsets across the
+       range and past both ends, with ``ready`` on the 122nd edge after the release (2 of the
+       reset synchroniser, then 64, 6 x 4 and 32), the gated clock still after ``ready``, a reset
+       in WAIT, CAL, SETTLE and READY that restarts the search, and a clock stopped for 1 ms at
+       the release and within CAL, low and high, that never raises ``ready``. 0 failures in 226
+       cases. The model is static, so ``ld2``'s recovery stays with ``caltran``.
+   * - L2
+     - R9 on the logic's side: the search must end on the code whose RUN error is smallest once
+       the half-LSB unit is on, not one code off.
+     - minor
+     - None needed.
+     - Row ``logic_bench``: offsets at the first decision's threshold plus (k + 0.1), (k + 0.5) and
+       (k + 0.9) LSB of the model's step (0.1321 mV at tt), both signs, k from 0 to 35, and 100 LSB
+       out. Every code equals the ideal one (smallest RUN ``error_mv`` of the 64 codes on a second
+       model instance), every residual inside the range is under one LSB (worst -0.0528 mV, -0.40
+       LSB), and outside it the code is pinned at 0 or 63. The model's step is linear (M2), so DNL
+       is not exercised. ``make records`` (doc/records.md): 1000 dies at each of CI's corners, every
+       code the ideal one.
+   * - L3
+     - A logic fault that keeps the inverted decision must not pass.
+     - record
+     - Planted fault ``tests/faults/logic_kept_bit_inverted.patch`` (the kept bit taken from
+       ``~cmp``).
+     - ``fails = "spec:logic_bench"``: 652 failures (226 codes off the ideal one, 226 wrong
+       decisions, 200 residuals over one LSB). The ``faults`` check caught it in 10 s, run with
+       this fault alone in a copy of the project.
    * - S1
      - A core that never starts leaves Vref near 0 V, and rows that compare Vref with its own
        final value read short settling times, so a dead reference could pass.
