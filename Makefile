@@ -87,7 +87,14 @@ crossings:
 	date +%s > $(BUILD)/crossings.end
 	$(PYTHON) crossings/report.py
 
-.PHONY: all netlists check-netlists layout char test kit-rules flow pending signoff agreement check run crossings plots model-params records clean
+# The logic with the model over 1000 dies at each of CI's corners, outside CI: doc/records.md.
+# It takes its sigmas from the last sign-off run and make crossings, and each corner's model
+# parameters from the model bench; the histograms need a PYTHON with matplotlib
+RECORDS_VALUES    ?= build/signoff/ortab/spec/values.csv
+RECORDS_CROSSINGS ?= build/signoff/ortab_crossings/spec/values.csv
+records:
+	$(PYTHON) benches/records.py --seeds 1000 --values $(RECORDS_VALUES) --crossings $(RECORDS_CROSSINGS) \
+		tt ss_cold ff_hot
 
 # The whole circuit at typical: Vref, trim code and ready time
 run: all
