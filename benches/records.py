@@ -157,7 +157,7 @@ def write_page(records, values, seeds, total):
         "the core's own Vref spread, scaled by the calibrated Vref sigma of `cal` (`vref_sigma_cal`) with",
         "the residual's share taken out. That share is the Vref sigma that the model gives after calibration",
         "for the same offsets and no core spread. Both figures are from 30 transistor-level samples of",
-        "`cal` on the schematic, read from the files below. Each corner's model parameters are",
+        "`cal`, read from the files below. Each corner's model parameters are",
         "`build/model/CORNER.params`, written by the model bench (`make model-params`). The run is",
         "`make records`, outside CI.",
         "",

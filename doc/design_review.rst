@@ -349,3 +349,19 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - The ``[[fault]]`` entry expects ``model_agreement`` to fail. ``model`` at tt on a copy
        with the patch applied: ``vref_err_mv`` 45.8 (0.47 without it).
 
+   * - P1
+     - Layout: the n-well of the DTMOST array tied to vdd, as n-wells usually are, instead of vss,
+       so that gate, drain and well of each DTMOST no longer share one node.
+     - major
+     - The well ring of the array is tied to vss in ``layout/ortab_core.py``; the planted fault
+       ``tests/faults/dtmost_well_at_vdd.patch`` makes the slip in a copy.
+     - ``signoff run signoff/ortab_core.toml`` in the CI run of commit ef11bcc: the fault is caught
+       by LVS (faults 1 of 1).
+   * - P2
+     - Layout: the dummy resistors at the ends of the R1/R2 array shorted but tied to nothing, so
+       their nets float at DC; the core's operating point then came only from ngspice's transient
+       fallback, which was no equilibrium (a loop gain of 2.4 at 180 deg at ff_hot).
+     - major
+     - The dummies are tied to vss (doc/failures.md).
+     - ``corestab`` in ``signoff/ortab_core.toml``: phase margin 94.9 to 97.0 deg and
+       ``op_drift_uv`` 0.8 to 11.5 uV at the three corners, CI run of commit ef11bcc.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet curves from the last signoff run of signoff/ortab.toml."""
 
-import csv
+import re
 import sys
 from pathlib import Path
 
@@ -104,22 +104,23 @@ def plot_loop():
 
 
 def plot_spread():
-    values = {}
-    path = RUN / "values.csv"
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    with path.open(newline="") as stream:
-        for entry in csv.DictReader(stream):
-            if "sample" in entry["where"]:
-                values.setdefault(entry["row"], []).append(float(entry["value"]))
-    raw, cal = values.get("vref_sigma_raw"), values.get("vref_sigma_cal")
-    if not raw or not cal:
-        raise PlotError(f"{path} holds no 30-sample Vref before and after calibration")
+    """Vref before and after calibration, from the run log of each of cal's samples at tt."""
+    raw, cal = [], []
+    logs = sorted((RUN / "cal").glob("tt_sample_*/run.log"))
+    for log in logs:
+        text = log.read_text(errors="replace")
+        found = {name: re.search(rf"^{name}\s*=\s*(\S+)", text, re.M) for name in ("vref_raw_mv", "vref_cal_mv")}
+        if not all(found.values()):
+            raise PlotError(f"{log}: no vref_raw_mv or vref_cal_mv")
+        raw.append(float(found["vref_raw_mv"][1]))
+        cal.append(float(found["vref_cal_mv"][1]))
+    if len(logs) < 2:
+        raise PlotError(f"no samples of cal under {RUN / 'cal'}")
     figure, axis = plt.subplots(figsize=(6, 3.2))
     bins = np.linspace(min(raw + cal), max(raw + cal), 16)
     axis.hist(raw, bins, alpha=0.6, label=f"before calibration, sigma {np.std(raw, ddof=1):.2f} mV")
     axis.hist(cal, bins, alpha=0.6, label=f"after calibration, sigma {np.std(cal, ddof=1):.2f} mV")
-    axis.set_xlabel("Vref (mV), 30 fixed-seed dies at tt")
+    axis.set_xlabel(f"Vref (mV), {len(logs)} fixed-seed dies at tt")
     axis.set_ylabel("dies")
     axis.legend(fontsize=7)
     save(figure, "vref_spread.png")

@@ -2,8 +2,9 @@
 
 ORTAB is a sub-1 V bandgap reference IP for the readout ASIC of a particle-physics tracking
 detector, on IHP SG13G2 at 1.2 V. It gives a reference near 0.4 V into a 10 pF load from 1.08 to
-1.32 V and -20 to 85 C: 0.449 V at tt, 27 C, drawing 21.8 uA (schematic, `make run` on
-2026-12-24).
+1.32 V and -20 to 85 C: 0.4488 V at tt, 27 C, drawing 24.0 uA (core drawn and extracted, the
+whole circuit in the CI run below). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives
+what you need to place it: pins, conditions, sequence, results, curves and output impedance.
 
 The diodes of its voltage-summing core are DTMOSTs: sg13_lv PMOS devices with gate, drain and
 n-well tied together, whose low exponential-region voltage lets the core fit under a 1.08 V rail.
@@ -38,59 +39,85 @@ cells.
 
 ## Results
 
-Every figure below is from the schematic, with mismatch from the kit's statistical models, and
-comes from one run: `signoff run signoff/ortab.toml` in `.ci/run` on a clean clone, 2026-12-24
-(SIGNOFF OPEN; 19 of 25 rows met, and the 6 rows not measured are on the pending list). The
-corners are tt at 27 C and 1.2 V, ss_cold at -20 C and 1.08 V and ff_hot at 85 C and 1.32 V.
-The last four rows are the project's own. Nothing is drawn or extracted yet.
+Every figure below comes from one run: `signoff run signoff/ortab.toml` in `.ci/run` on a clean
+clone of commit ef11bcc, 2026-12-25 (SIGNOFF PASS; CI took 50 minutes on 8 cores, with
+`make crossings` running beside it). The core is drawn and extracted (capacitance
+only) and the other blocks are schematics, with mismatch from the kit's statistical models: each
+run's netlist holds `ortab_core, extracted by Magic`. signoff's own table, spec/table.md, labels
+these rows "met on the schematic", because the trim DAC, keeper, switches, slicer, start-up and
+tap select stay schematics. The corners are tt at 27 C and 1.2 V, ss_cold at -20 C and 1.08 V with
+slow passives, and ff_hot at 85 C and 1.32 V with fast passives. The rows after the stretch rows
+are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual op-amp input offset after calibration, magnitude, worst of 30 fixed-seed samples | at most 1 | 0.10909 | mV | tt sample 3 | 0.0059849 | 0.10909 | met on the schematic |
-| Vref sigma after calibration, 30 fixed-seed samples | at most 5 | 1.7636 | mV | tt, sigma of 30 samples | 1.7636 | 1.7636 | met on the schematic |
-| Vref sigma before calibration (reported, no limit) | no limit | 2.1144 | mV | tt, sigma of 30 samples | 2.1144 | 2.1144 | measured on the schematic (stretch) |
-| Output noise 100 Hz to 100 kHz by .noise after calibration, 10 pF load | at most 100 | 81.607 | uVrms | ff_hot | 70.845 | 81.607 | met on the schematic |
-| Temperature coefficient, box method over -20 to 85 C, default PTAT code | at most 200 | 84.243 | ppm/C | ff_hot | 49.56 | 84.243 | met on the schematic |
-| Line sensitivity over 1.08 to 1.32 V, magnitude | at most 5 | 0.57208 | mV/V | ff_hot | 0.17583 | 0.57208 | met on the schematic |
-| Lowest supply at which Vref stays within 1 mV of its value at 1.2 V | at most 1.08 | 0.83 | V | ss_cold | 0.8 | 0.83 | met on the schematic |
-| Analog supply current after ready | at most 40 | 21.79 | uA | tt | 21.79 | 21.79 | met on the schematic |
-| Vref within 1% of its final value, from the start of the supply ramp | at most 300 | 80.9 | us | ff_hot | 10.9 | 80.9 | met on the schematic |
-| Ready flag rises, from the start of the supply ramp | at most 300 | 136 | us | tt | 136 | 136 | met on the schematic |
-| Whole circuit at typical, 5 fixed-seed samples: op-amp input error after ready, magnitude | at most 1 | 0.1092 | mV | tt sample 3 | 0.01787 | 0.1092 | met on the schematic |
-| Whole circuit at every corner: op-amp input error after ready, magnitude | at most 1 | 0.04669 | mV | ff_hot | 0.02653 | 0.04669 | met on the schematic |
-| Phase margin of the reference loop, 10 pF load | at least 45 | 98.06 | deg | ss_cold | 98.06 | 99.92 | met on the schematic |
-| Gain margin of the reference loop, 10 pF load | at least 10 | 14.4 | dB | ff_hot | 14.4 | 16.91 | met on the schematic |
-| Phase margin of the calibration keeper loop, which holds the core while the op-amp is measured | at least 45 | 97.9 | deg | ss_cold | 97.9 | 98.79 | met on the schematic |
-| Core with its start-up circuit: Vref within 1% of final, from the end of a 1 us or 1 ms supply ramp | at most 40 | 4.278 | us | ss_cold tramp=1e-06 | 0 | 4.278 | met on the schematic |
-| Untrimmed op-amp input offset sigma (reported; the goal below uses it) | no limit | 0.57173 | mV | tt, sigma of 30 samples | 0.57173 | 0.57173 | measured on the schematic (stretch) |
-| Smaller side of the trim range, input-referred, worst of 30 samples (the goal below uses it) | at least 0 | 3.8432 | mV | tt sample 15 | 3.8432 | 4.172 | met on the schematic (stretch) |
-| Real-number model against the transistors on Vref, worst over temperature and trim code | at most 2 |  | mV |  |  |  | not measured |
-| Self-checking bench of the calibration logic: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing, antenna and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Temperature coefficient at typical with the best PTAT code (stretch) | at most 60 | 54.978 | ppm/C | tt | 54.978 | 54.978 | met on the schematic (stretch) |
-| Vref sigma after calibration (stretch) | at most 3 | 1.7636 | mV | tt, sigma of 30 samples | 1.7636 | 1.7636 | met on the schematic (stretch) |
-| Vref at the end of the start-up run against the running state of the same die, magnitude | at most 1 | 0.001286 | % | ss_cold tramp=1e-06 | 0.001073 | 0.001286 | met on the schematic |
-| Vref at the end of the whole-circuit run against the running state of the same die and code, magnitude | at most 1 | 0.00135 | % | ss_cold | 0.001146 | 0.00135 | met on the schematic |
-| Vref within 1% of the running state, from the zero-current state (vg held at vdd, then let go) | at most 40 | 17.79 | us | ss_cold | 12.08 | 17.79 | met on the schematic |
-| Vref at the end of the wake run against the running state, magnitude | at most 1 | 9.436e-05 | % | tt | 2.185e-05 | 9.436e-05 | met on the schematic |
+| Residual op-amp input offset after calibration, magnitude, worst of 30 fixed-seed samples | at most 1 | 0.10775 | mV | tt sample 10 | 0.00093255 | 0.10775 | met, extracted core |
+| Vref sigma after calibration, 30 fixed-seed samples | at most 5 | 1.3746 | mV | tt, sigma of 30 samples | 1.3746 | 1.3746 | met, extracted core |
+| Vref sigma before calibration (reported, no limit) | no limit | 1.9981 | mV | tt, sigma of 30 samples | 1.9981 | 1.9981 | measured, extracted core (stretch) |
+| Output noise 100 Hz to 100 kHz by .noise after calibration, 10 pF load | at most 100 | 79.496 | uVrms | ff_hot | 69.355 | 79.496 | met, extracted core |
+| Temperature coefficient, box method over -20 to 85 C, default PTAT code | at most 200 | 85.482 | ppm/C | ff_hot | 52.113 | 85.482 | met, extracted core |
+| Line sensitivity over 1.08 to 1.32 V, magnitude | at most 5 | 0.52254 | mV/V | ff_hot | 0.2143 | 0.52254 | met, extracted core |
+| Lowest supply at which Vref stays within 1 mV of its value at 1.2 V | at most 1.08 | 0.80775 | V | ss_cold | 0.73225 | 0.80775 | met, extracted core |
+| Analog supply current after ready | at most 40 | 24.03 | uA | tt | 24.03 | 24.03 | met, extracted core |
+| Vref within 1% of its final value, from the start of the supply ramp | at most 300 | 13.31 | us | tt | 12.95 | 13.31 | met, extracted core |
+| Ready flag rises, from the start of the supply ramp | at most 300 | 136 | us | tt | 136 | 136 | met, extracted core |
+| Whole circuit at typical, 5 fixed-seed samples: op-amp input error after ready, magnitude | at most 1 | 0.04685 | mV | tt sample 5 | 0.01308 | 0.04685 | met, extracted core |
+| Whole circuit at every corner: op-amp input error after ready, magnitude | at most 1 | 0.05931 | mV | tt | 0.02247 | 0.05931 | met, extracted core |
+| Phase margin of the reference loop, 10 pF load | at least 45 | 94.32 | deg | ss_cold | 94.32 | 95.79 | met, extracted core |
+| Gain margin of the reference loop, 10 pF load | at least 10 | 12.76 | dB | ff_hot | 12.76 | 15.1 | met, extracted core |
+| Phase margin of the calibration keeper loop, which holds the core while the op-amp is measured | at least 45 | 96.72 | deg | ss_cold | 96.72 | 97.51 | met, extracted core |
+| Core with its start-up circuit: Vref within 1% of final, from the end of a 1 us or 1 ms supply ramp | at most 40 | 3.899 | us | ff_hot tramp=1e-06 | 0 | 3.899 | met, extracted core |
+| Untrimmed op-amp input offset sigma (reported; the goal below uses it) | no limit | 0.47408 | mV | tt, sigma of 30 samples | 0.47408 | 0.47408 | measured, extracted core (stretch) |
+| Smaller side of the trim range, input-referred, worst of 30 samples (the goal below uses it) | at least 0 | 4.0434 | mV | tt sample 10 | 4.0434 | 4.2605 | met, extracted core (stretch) |
+| Real-number model against the transistors on Vref, worst over temperature and trim code | at most 2 | 0.5563 | mV | ss_cold | 0.3876 | 0.5563 | met, model against the extracted core |
+| Self-checking bench of the calibration logic: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup or hold slack at the slow Liberty corner, 5% derate | at least 0 | 0.3746 | ns | tt | 0.3746 | 0.3746 | met |
+| Worst setup or hold slack at the fast Liberty corner, 5% derate | at least 0 | 0.1224 | ns | tt | 0.1224 | 0.1224 | met |
+| Routing, antenna and DRC violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Temperature coefficient at typical with the best PTAT code (stretch) | at most 60 | 55.856 | ppm/C | tt | 55.856 | 55.856 | met, extracted core (stretch) |
+| Vref sigma after calibration (stretch) | at most 3 | 1.3746 | mV | tt, sigma of 30 samples | 1.3746 | 1.3746 | met, extracted core (stretch) |
+| Vref at the end of the start-up run against the running state of the same die, magnitude | at most 1 | 0.001255 | % | ss_cold tramp=1e-06 | 0.001044 | 0.001255 | met, extracted core |
+| Vref at the end of the whole-circuit run against the running state of the same die and code, magnitude | at most 1 | 0.001458 | % | ss_cold | 0.00112 | 0.001458 | met, extracted core |
+| Vref within 1% of the running state, from the zero-current state (vg held at vdd, then let go) | at most 40 | 18.56 | us | ss_cold | 12.1 | 18.56 | met, extracted core |
+| Vref at the end of the wake run against the running state, magnitude | at most 1 | 0.0001105 | % | tt | 1.86e-05 | 0.0001105 | met, extracted core |
+| Core current, as a fraction of its running value, below which the start-up pull-down on vg is on | at least 10 | 17.55 | % | ff_hot | 17.55 | 25.9 | met, extracted core |
+| Output impedance at vref at 100 Hz, calibrated die (reported) | no limit | 66.32 | kOhm | tt | 59.783 | 89.565 | measured, extracted core (stretch) |
+| Largest DC current drawn from or fed into vref that keeps Vref within 1 mV (reported) | no limit | 15.063 | nA | tt | 11.138 | 16.717 | measured, extracted core (stretch) |
+| Gain of the reference loop at DC (reported) | no limit | 33.94 | dB | tt | 29.79 | 35.36 | measured, extracted core (stretch) |
+| Temperature coefficient, box method over -20 to 85 C, default PTAT code, code found at 27 C held, worst of 30 fixed-seed samples | at most 200 | 70.029 | ppm/C | tt sample 27 | 54.648 | 70.029 | met, extracted core |
+| Op-amp input error over -20 to 85 C with the code found at 27 C held, magnitude, worst of 30 fixed-seed samples, against the residual limit (stretch) | at most 1 | 0.13152 | mV | tt sample 6 | 0.0036186 | 0.13152 | met, extracted core (stretch) |
+| Phase margin of the trim reference loop, the OTA with its follower onto R_Y | at least 45 | 71.64 | deg | ff_hot | 71.64 | 74.34 | met, extracted core |
+| Gain margin of the trim reference loop | at least 10 | 35.95 | dB | ss_cold | 35.95 | 37.57 | met, extracted core |
+| cal: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0319 | uV | ss_cold | 7.4306 | 9.0319 | met, extracted core |
+| noise: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0319 | uV | ss_cold | 7.4306 | 9.0319 | met, extracted core |
+| tc: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0319 | uV | ss_cold | 7.4306 | 9.0319 | met, extracted core |
+| tcbest: largest change of an operating point repeated with a fallback twice as long | at most 20 | 8.6839 | uV | tt | 8.6839 | 8.6839 | met, extracted core |
+| line: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0319 | uV | ss_cold | 7.4306 | 9.0319 | met, extracted core |
+| zout: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0319 | uV | ss_cold | 7.4306 | 9.0319 | met, extracted core |
+| stab: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0289 | uV | ss_cold | 7.431 | 9.0289 | met, extracted core |
+| trimref: largest change of an operating point repeated with a fallback twice as long | at most 20 | 10.169 | uV | tt | 6.6645 | 10.169 | met, extracted core |
+
+`signoff run signoff/ortab_core.toml`, the core alone as drawn, passed DRC (the kit's deck), LVS
+and extraction in the same CI run, with its own loop's phase margin of at least 45 deg at the three
+corners; see Layout below.
 
 ![Vref, the supplies, ready and the trim code of the whole circuit at tt](doc/whole_tt.png)
 
-The whole circuit at tt, 27 C, from the 10 us supply ramp with the logic in d_cosim (schematic;
-`make run`, plotted by `doc/plot_whole.py`). That run, on 2026-12-24, ended on code 31 with
-Vref 0.44915 V, a residual offset of 0.027 mV and `ready` at 136 us. Vref overshoots to about
-0.52 V near the end of the ramp before the loop settles.
+The whole circuit at tt, 27 C, from the 10 us supply ramp with the logic in d_cosim (extracted
+core; the `whole` run at tt of the CI run above, plotted by `doc/plot_whole.py`). It ended on code
+31 with Vref 0.44885 V, a residual offset of 0.059 mV and `ready` at 136 us. Vref overshoots to
+0.526 V at the end of the ramp before the loop settles.
 
 ## Using it
 
 You need ngspice 45 with Verilator's d_cosim support (`ngspice vlnggen`), Verilator, Yosys,
-Python 3 with NumPy and pytest, the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command that judges every figure against the locked limits. Only a run whose last line
-is `SIGNOFF PASS` is signed off; this release ends `SIGNOFF OPEN`, with the open items in
-`signoff/pending`.
+Icarus Verilog, Python 3 with NumPy and pytest, a Python with KLayout's module named by
+`$PYTHON_EXE`, Magic and netgen, the OpenROAD flow under `$FLOW_HOME`, the IHP SG13G2 0.3.0 kit
+under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the locked
+limits, DRC, LVS and extraction included. Only a run whose last line
+is `SIGNOFF PASS` is signed off. The CI run above ended `SIGNOFF PASS` for both configurations;
+`signoff/pending` holds only the project's own records, each with its reason.
 
 Run the whole circuit at typical, from a 10 us supply ramp with the logic in d_cosim, printing
 Vref, the trim code and the ready time:
@@ -114,8 +141,12 @@ GFil.g, the .j and .k rules of Metal1 to Metal5, and TM1.c, TM1.d, TM2.c and TM2
 block this small can't meet alone. They are settled by the chip-level fill and judged only on a
 finished tile, and every other rule of the deck, antenna and extra rules included, is counted.
 
-`make crossings` runs each block's shortest bench at the crossings of the ranges that CI leaves
-out, about 35 minutes with two threads, and writes doc/crossings.md.
+`make layout` draws the core into build/layout/ortab_core.gds, and `make kit-rules` measures the
+kit's LU.b tie distance and wide-metal spacing on it with the project's own script
+(layout/kit_rules.py). `make crossings` runs each block's shortest bench at the crossings of the
+ranges that CI leaves out and writes doc/crossings.md. `make records` runs the logic with the
+model over 1000 dies at each corner and writes doc/records.md. `make plots` draws the datasheet's
+curves from the last `make check` (and the whole-circuit plot from the last `make run`).
 
 ## Ports
 
@@ -140,15 +171,41 @@ both supplies are in range.
 | phase | clock cycles | what happens |
 |---|---|---|
 | ramp | | the start-up circuit pulls `vg` down and the loop closes uncalibrated; the row `wake` shows it from the zero-current state as well |
-| WAIT | 64 after `rst_n` | the core settles |
+| WAIT | 64, after 2 of the reset synchroniser | the core settles |
 | CAL | 6 bits of 4 | the keeper holds the core through the op-amp's second stage, the op-amp inputs are shorted, and the slicer compares the first stage's output `ld2` with `s2in`; each bit is set with the equaliser on, develops for two cycles and is kept or cleared on the fourth edge |
 | SETTLE | 32 | the op-amp takes the loop back |
 | READY | | `ready` rises and the logic's clock is gated off |
 
 With a 10 us ramp and `rst_n` released at 15 us, `ready` rises 136 us from the start of the
-ramp (schematic, `make run` on 2026-12-24). The search ends on the code whose threshold lies just below the offset, and a fixed
-half-LSB unit centres the residual. Vref moves during CAL, by up to 1.0 % at ff_hot in the CI
-run above (which is why `settle` reads 80.9 us there), so use it once `ready` is high.
+ramp, on the 122nd clock edge after the release (CI run above). The search ends on the code whose
+threshold lies just below the offset, and a fixed half-LSB unit centres the residual. Vref moves
+during CAL, by up to 0.88 % at ff_hot in the CI run above, so use it once `ready` is high.
+
+## Layout
+
+The core (`ortab_core`: DTMOSTs, R1/R2, the sources and cascodes, the op-amp with its Miller
+capacitor) is drawn by `layout/ortab_core.py` from the kit's PCells, with every wire placed by
+coordinates; the trim DAC, start-up, switches, keeper, slicer and tap select stay schematics. It
+is 319.6 um by 131.6 um (42024 um2, `ortab_core.area_um2` of `signoff run
+signoff/ortab_core.toml` in the CI run above), and passes the kit's DRC deck and LVS there.
+
+![The drawn core, its matched groups outlined](doc/ortab_core_layout.png)
+
+| group | arrangement |
+|---|---|
+| DTMOSTs | 3 x 3, D1 in the centre, single-finger dummies at the row ends, one n-well at vss with ties round it, a substrate ring outside |
+| R1, R2 | one row of 110 rppd units (1u/1.6u), R1's 25 spread through R2's 85 with their centroids 0.26 um apart, two dummies at each end tied to vss, taps t0 to t31 out in order on Metal4 |
+| input pair | cross-quad of half devices in their own n-well tied to the tail, substrate ring |
+| NMOS | xm3, xm4 and xm6 as equal 2u/10u units in one row, xm3/xm4 in common centroid, dummies at the ends |
+| PMOS | sources, tail and vbn copy interdigitated on one vg bar in common centroid; cascodes as a common-centroid pair; xm7 beside its diode; one n-well at vdd |
+| Miller capacitor | 72 um MIM beside the PMOS block, Metal5 plate on vg, nulling resistor at s2in, nothing routed over it |
+
+Nets run on Metal4 buses in two channels, with vg and its bias nets kept apart from `na`, `nb`,
+`inp`, `ld1`, `ld2` and `s2in` by vss. Ports are labelled on Metal4 with the schematic's names. The
+core's LU.b distance is 5.5 um at most and no wide-metal spacing is broken (`make kit-rules`). The
+R2 section from `na` to the default tap has its centroid 19 um from R1's; a sheet-resistance
+gradient of 1 % per mm would move their ratio by 0.02 %. The planted fault
+tests/faults/dtmost_well_at_vdd.patch ties the DTMOSTs' n-well to vdd, and LVS reports it.
 
 ## Layout of the repository
 
@@ -156,14 +213,16 @@ run above (which is why `settle` reads 80.9 us there), so use it once `ready` is
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `ortab_rchain.spice` is typed out by `ortab_rchain.py` |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
+| `layout/` | the core's layout script and the project's own check of two kit rules |
 | `flow/` | the logic's OpenROAD configuration, constraints, clock-gate swap and timing script |
 | `benches/` | ngspice decks and the scripts of the command benches and their measurements |
 | `benches/dev/` | block benches run while each block was sized, some with ideal sources at the block's inputs; CI does not run them and their figures are not results |
 | `char/` | DTMOST characterisation deck and extraction |
 | `model/` | the real-number SystemVerilog model of Vref and a runner that evaluates it at a list of points |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the IP, and the drawn core alone), the locked limits and the pending list |
+| `crossings/` | the configuration and report script of `make crossings` |
 | `tests/` | pytest tests, the project's own cases and the planted faults |
-| `doc/` | DTMOST figures, the design review table and the design failures |
+| `doc/` | the datasheet, DTMOST figures, crossings, records, the design review table, the design failures, and the plot scripts with their PNGs |
 
 Radiation response is not simulated. Noise is from `.noise` on the calibrated operating point,
 as ngspice has no periodic noise analysis.

@@ -8,15 +8,15 @@ pair at every corner: the untrimmed op-amp offset, scaled by the sigma of `cal.o
 the core's own Vref spread, scaled by the calibrated Vref sigma of `cal` (`vref_sigma_cal`) with
 the residual's share taken out. That share is the Vref sigma that the model gives after calibration
 for the same offsets and no core spread. Both figures are from 30 transistor-level samples of
-`cal` on the schematic, read from the files below. Each corner's model parameters are
+`cal`, read from the files below. Each corner's model parameters are
 `build/model/CORNER.params`, written by the model bench (`make model-params`). The run is
 `make records`, outside CI.
 
 | corner | temperature, supply | figures from | offset sigma | Vref sigma, cal | residual's share | core sigma |
 |---|---|---|---|---|---|---|
-| tt | 27 C, 1.20 V | build/signoff/ortab.sim.cal/spec/values.csv | 0.553 mV | 1.636 mV | 0.137 mV | 1.630 mV |
-| ss_cold | -20 C, 1.08 V | tt's figures stand in (build/crossings_cal/values.csv lacks ss_cold) | 0.553 mV | 1.636 mV | 0.140 mV | 1.630 mV |
-| ff_hot | 85 C, 1.32 V | build/crossings_cal/values.csv | 0.538 mV | 1.721 mV | 0.136 mV | 1.715 mV |
+| tt | 27 C, 1.20 V | build/signoff/ortab/spec/values.csv | 0.474 mV | 1.375 mV | 0.137 mV | 1.368 mV |
+| ss_cold | -20 C, 1.08 V | tt's figures stand in (build/signoff/ortab_crossings/spec/values.csv lacks ss_cold) | 0.474 mV | 1.375 mV | 0.140 mV | 1.367 mV |
+| ff_hot | 85 C, 1.32 V | tt's figures stand in (build/signoff/ortab_crossings/spec/values.csv lacks ff_hot) | 0.474 mV | 1.375 mV | 0.137 mV | 1.368 mV |
 
 ## Results
 
@@ -27,18 +27,18 @@ code is not the ideal one, or whose residual exceeds the 1.0 mV limit.
 
 | corner | dies | yield, residual within 1.0 mV | residual sigma | worst residual | Vref sigma before | Vref sigma after | worst Vref after | failures | time |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 100.0 % | 0.0375 mV | 0.0660 mV (seed 735, offset 0.462 mV, code 35) | 2.638 mV | 1.654 mV | 5.837 mV | 0 | 24.7 s |
-| ss_cold | 1000 | 100.0 % | 0.0386 mV | -0.0672 mV (seed 738, offset -0.216 mV, code 31) | 2.625 mV | 1.654 mV | 5.819 mV | 0 | 24.5 s |
-| ff_hot | 1000 | 100.0 % | 0.0369 mV | -0.0640 mV (seed 232, offset 0.593 mV, code 37) | 2.665 mV | 1.743 mV | 6.137 mV | 0 | 26.7 s |
+| tt | 1000 | 100.0 % | 0.0377 mV | 0.0659 mV (seed 820, offset 0.198 mV, code 33) | 2.242 mV | 1.394 mV | 4.763 mV | 0 | 30.0 s |
+| ss_cold | 1000 | 100.0 % | 0.0388 mV | -0.0672 mV (seed 62, offset -0.485 mV, code 29) | 2.231 mV | 1.388 mV | 4.745 mV | 0 | 26.9 s |
+| ff_hot | 1000 | 100.0 % | 0.0374 mV | -0.0642 mV (seed 432, offset 0.336 mV, code 35) | 2.253 mV | 1.389 mV | 4.789 mV | 0 | 28.7 s |
 
 The model's Vref sigma before calibration can be set against the one of the same 30 samples of
 `cal` (`vref_sigma_raw`), which neither draw uses:
 
 | corner | cal, 30 samples | model, its dies |
 |---|---|---|
-| tt | 2.489 mV | 2.638 mV |
-| ss_cold | 2.489 mV | 2.625 mV |
-| ff_hot | 2.503 mV | 2.665 mV |
+| tt | 1.998 mV | 2.242 mV |
+| ss_cold | 1.998 mV | 2.231 mV |
+| ff_hot | 1.998 mV | 2.253 mV |
 
 No die failed at tt.
 
@@ -46,8 +46,8 @@ No die failed at ss_cold.
 
 No die failed at ff_hot.
 
-The whole run took 77.8 s, each corner's time being its two passes in Icarus, with
-`build/venv/bin/python` running the script and the plots.
+The whole run took 87.7 s, each corner's time being its two passes in Icarus, with
+`build/plot-venv/bin/python` running the script and the plots.
 
 ## Histograms
 

@@ -1,0 +1,194 @@
+# ORTAB datasheet
+
+ORTAB is a sub-1 V bandgap voltage reference for the readout ASIC of a particle-physics tracking
+detector, on IHP SG13G2 at 1.2 V. It gives a reference near 0.41 to 0.48 V over the corners into
+a 10 pF load, from a 1.08 to 1.32 V supply over -20 to 85 C. Its diodes are DTMOSTs (sg13_lv PMOS
+with gate, drain and n-well tied), whose low forward voltage lets a voltage-summing bandgap fit
+under the 1.08 V rail. At power-on a successive-approximation search nulls the op-amp's input
+offset through a 6-bit current trim, so that the spread of Vref is set by the core's own devices
+rather than by the op-amp.
+
+Every figure here names where it comes from: the CI run is `signoff run signoff/ortab.toml` in
+`.ci/run` on a clean clone of commit ef11bcc (2026-12-25), with the core drawn and extracted and
+the other blocks as schematics; the records are `make records` on the real-number model. Radiation
+response is not simulated.
+
+## Block diagram
+
+```
+                 vdd                                              vddd
+                  |                                                |
+   +--------------+--------------------------+            +-------+--------+
+   | ortab_core                               |            | ortab_cal      |
+   |  cascoded PTAT sources on vg             |   trim5..0 | (SystemVerilog)|
+   |   |             |                        |<-----------|  WAIT 64       |
+   |  R2 taps       R1                        |   cal, eq  |  CAL 6 x 4     |
+   |   |  na         |  nb                    |<-----------|  SETTLE 32     |
+   |  D1 (1)       D2 (8)    two-stage op-amp |   sl_en    |  clock gate    |
+   |                          na, nb -> vg    |<-----------|                |
+   +---+------------+-------------+-----------+            +--+----+---+----+
+       |            |             |                           ^    ^   ^
+   ortab_ptatsel  ortab_trimdac  ortab_calsw, ortab_keeper    |    |   |
+   (ptat4..0)     (ld1, ld2)     ortab_slicer --- cmpo -------+   clk rst_n
+       |                         ortab_startup (pulls vg down)
+      vref
+```
+
+The core (`ortab_core`) is drawn; the trim DAC, keeper, switches, slicer, start-up and tap select
+are schematics, and every digital net between them and the logic passes a kit standard cell on
+`vddd`.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| `vdd` | supply | analog supply |
+| `vddd` | supply | logic supply, tied to the same level as `vdd` |
+| `vss` | supply | ground |
+| `vref` | out | reference; high impedance, see Output |
+| `clk` | in | calibration clock, 1 MHz; it is gated off inside once `ready` is high |
+| `rst_n` | in | reset, active low; releasing it starts the calibration |
+| `ptat4..ptat0` | in | static R2 tap code, 10000 by default |
+| `ready` | out | high once the calibrated reference has settled |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| analog supply `vdd` | 1.08 | 1.2 | 1.32 | V |
+| logic supply `vddd` | | = `vdd` | | V |
+| temperature | -20 | 27 | 85 | C |
+| load on `vref` | | 10 | | pF, and no DC load |
+| `clk` | | 1 | | MHz |
+| `ptat4..ptat0` | | 10000 | | static |
+
+Hold `rst_n` low until both supplies are within 1.08 to 1.32 V. A search that runs on a ramping
+supply can freeze a wrong code: at 0.88 V and ss, -20 C it ended one code lower in 11 of 30
+samples (design review S2).
+
+## Power-on sequence
+
+| phase | clock cycles | what happens |
+|---|---|---|
+| ramp | | the start-up circuit pulls `vg` down and the loop closes uncalibrated |
+| WAIT | 2 of the reset synchroniser, then 64 | the core settles |
+| CAL | 6 bits of 4 | the op-amp's inputs are shorted, a keeper holds the core, each trim bit is set, develops for two cycles and is kept or cleared on the fourth edge |
+| SETTLE | 32 | the op-amp takes the loop back |
+| READY | | `ready` rises and the clock is gated off |
+
+`ready` rises on the 122nd clock edge after `rst_n` is released: 136 us after the start of a
+10 us supply ramp with `rst_n` released at 15 us, at every corner (CI run). Vref moves by up to
+0.88 % during CAL (ff_hot, CI run), so use it once `ready` is high.
+
+![Vref, the supplies, ready and the trim code at tt](whole_tt.png)
+
+The whole circuit at tt from the supply ramp, the logic in d_cosim (CI run, `whole` at tt): code
+31, Vref 0.44885 V, a residual offset of 0.059 mV, `ready` at 136 us. Vref overshoots to 0.526 V
+at the end of the ramp.
+
+## Electrical characteristics
+
+Worst over tt (27 C, 1.2 V), ss_cold (-20 C, 1.08 V, slow passives) and ff_hot (85 C, 1.32 V,
+fast passives), extracted core, CI run, unless the row says otherwise.
+
+| parameter | condition | value | limit | unit |
+|---|---|---|---|---|
+| Vref after calibration | tt / ss_cold / ff_hot, nominal die | 448.8 / 480.0 / 412.9 | not bound | mV |
+| Vref sigma after calibration | tt, 30 dies | 1.37 | at most 5 (3 stretch) | mV |
+| Vref sigma before calibration | tt, 30 dies | 2.00 | reported | mV |
+| residual op-amp offset after calibration | tt, worst of 30 dies | 0.108 | at most 1 | mV |
+| untrimmed op-amp offset sigma | tt, 30 dies | 0.474 | reported | mV |
+| trim range, smaller side | tt, worst of 30 dies | 4.04 (8.5 sigma) | at least 4 sigma | mV |
+| temperature coefficient, box, -20 to 85 C | default PTAT code, worst corner (ff_hot) | 85.5 | at most 200 | ppm/C |
+| temperature coefficient, 30 calibrated dies | tt, worst | 70.0 | at most 200 | ppm/C |
+| temperature coefficient, best PTAT code (15) | tt | 55.9 | at most 60 (stretch) | ppm/C |
+| line sensitivity, 1.08 to 1.32 V | worst (ff_hot) | 0.52 | at most 5 | mV/V |
+| lowest supply within 1 mV of Vref at 1.2 V | worst (ss_cold) | 0.808 | at most 1.08 | V |
+| output noise, 100 Hz to 100 kHz, 10 pF | worst (ff_hot); tt 74.4, ss_cold 69.4 | 79.5 | at most 100 | uVrms |
+| analog supply current after `ready` | tt; ss_cold 18.5, ff_hot 31.3 | 24.0 | at most 40 (tt) | uA |
+| Vref within 1 % of final, from the ramp's start | worst (tt) | 13.3 | at most 300 | us |
+| `ready`, from the ramp's start | every corner | 136 | at most 300 | us |
+| start-up, Vref within 1 % after a 1 us or 1 ms ramp | worst (ff_hot, 1 us) | 3.9 | at most 40 | us |
+| start-up from the zero-current state | worst (ss_cold) | 18.6 | at most 40 | us |
+| phase margin / gain margin of the reference loop, 10 pF | worst | 94.3 / 12.8 | at least 45 / 10 | deg / dB |
+| phase margin of the calibration keeper loop | worst | 96.7 | at least 45 | deg |
+| loop gain at DC | tt / ss_cold / ff_hot | 33.9 / 35.4 / 29.8 | reported | dB |
+| model against transistors on Vref | worst (ss_cold) | 0.56 | at most 2 | mV |
+| output impedance at 100 Hz | tt / ss_cold / ff_hot | 66.3 / 89.6 / 59.8 | reported | kOhm |
+
+The noise is from `.noise` on the calibrated operating point: ngspice has no periodic noise
+analysis and its devices are silent in a transient, so the clocked part (which is stopped after
+`ready`) adds nothing here. At the slow, hot crossing (ss, 85 C, slow passives, 1.08 V), which CI
+does not run, the first-cut sizes gave 83.6 uVrms against this design's own target of 80; the
+specification's 100 uVrms holds there (doc/crossings.md, design review V4).
+
+## Output
+
+`vref` is a tap of R2 taken out through the PTAT multiplexer, so its output impedance is high:
+59.8 to 89.6 kOhm at 100 Hz over the corners (row `zout`, CI run). A DC current of 11.1 nA
+(ss_cold; 15.1 at tt, 16.7 at ff_hot) drawn from or fed into `vref` moves it by 1 mV (row
+`load_max`). Buffer `vref` before any DC load, leakage or switched capacitance; a gate or a
+MIM of a few pF is fine, and the 10 pF of the specification is included in every figure.
+
+## Curves
+
+All from the CI run, drawn by `doc/plot_curves.py` (`make plots`).
+
+![Vref over temperature at the three corners and with the best PTAT code](vref_temperature.png)
+
+Vref over -20 to 85 C with the code found at 27 C held, at the default PTAT code at each corner,
+and with the best PTAT code (15) at tt (rows `tc`, `tc_best`).
+
+![Vref against the supply](vref_supply.png)
+
+Vref while `vdd`, `vddd` and the pins tied high ramp down from 1.2 V at 50 V/s (row `headroom`).
+
+![Output noise spectrum](noise.png)
+
+Output noise density at `vref` with its 10 pF, after calibration (row `noise`).
+
+![Loop gain and phase of the reference loop](loop.png)
+
+Gain and phase of the reference loop with the 10 pF, from the Tian probe between `ld2` and `s2in`
+(rows `phase_margin`, `gain_margin`, `dc_gain`).
+
+## Calibration spread
+
+![Vref of 30 dies before and after calibration](vref_spread.png)
+
+Vref of the 30 fixed-seed dies at tt before and after calibration (CI run, `cal`). These dies hold
+every mismatch of the kit's statistical models: the op-amp, the DTMOSTs, the sources and the
+resistor ratio.
+
+`make records` runs the logic with the real-number model over 1000 dies at each corner
+(doc/records.md, run on 2026-12-25 with the CI run's figures): yield 100 % against the 1.0 mV
+residual limit at every corner, worst residual 0.067 mV, Vref sigma 2.24 mV before and 1.39 mV
+after calibration at tt. Its dies draw the untrimmed offset and the core's own spread from `cal`'s
+30 samples at tt; ss_cold and ff_hot use tt's sigmas, as records.md says. The Vref histograms there
+hold both errors, the residual histograms the offset alone.
+
+## Layout
+
+![The drawn core](ortab_core_layout.png)
+
+The core is 319.6 um by 131.6 um (42024 um2). It passes the kit's DRC deck and LVS
+(`signoff run signoff/ortab_core.toml`, CI run); its ports are labelled on Metal4, the taps t0 to
+t31 in order along the top edge. The README's Layout section lists the matched groups.
+
+## Model
+
+`model/ortab_model.sv` is a real-number SystemVerilog model of Vref against temperature, supply,
+trim code, PTAT code and the op-amp's input offset, written as the circuit's equations, with
+parameters from block simulations at each corner (`model` bench, build/model/CORNER.params). It
+agrees with the transistors of the whole IP on Vref within 0.56 mV over -20 to 85 C, codes 0, 32
+and 63 and 1.08 to 1.32 V at every corner (row `model_agreement`, CI run). Its trim step is linear,
+so it holds no DNL of the trim DAC, and in CAL it leaves out the keeper's own offset.
+
+## Limits and open items
+
+- Radiation response is not simulated.
+- D1 sits above the top of its exponential window at ss, -20 C (design review R4); the TC rows
+  hold at every corner.
+- The trim DAC, keeper, switches, slicer, start-up and tap select are not drawn; their wires are
+  estimated loads.
+- The open items of `signoff/pending` are listed there with their reasons.
