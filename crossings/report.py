@@ -267,7 +267,7 @@ def elapsed():
         start, end = (int(path.read_text().split()[0]) for path in STAMPS)
     except (OSError, ValueError, IndexError):
         raise ReportError(f"{STAMPS[0]} and {STAMPS[1]} must hold the run's start and end; run make crossings") from None
-    return f"{(end - start) / 60:.0f} minutes with -j 3, beside CI and other runs"
+    return f"{(end - start) / 60:.0f} minutes with -j 3, beside CI and other runs,"
 
 
 def main():

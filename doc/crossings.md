@@ -12,7 +12,7 @@ whole-circuit transient is left out; CI runs it at its three corners.
 Run `make crossings` to renew it. It runs `signoff run crossings/ortab_crossings.toml -j 3`, then the
 saturation margins with `signoff sim crossings/ortab_crossings.toml margins --schematic -j 2` (that bench
 probes devices by name, which an extracted netlist does not keep), then `crossings/report.py`, which writes
-this page from signoff's values.csv and report.json. The last run took 115 minutes with -j 3, beside CI and other runs and ended SIGNOFF
+this page from signoff's values.csv and report.json. The last run took 115 minutes with -j 3, beside CI and other runs, and ended SIGNOFF
 FAIL.
 
 The configuration includes no locked limits file, so that CI's corners and the rows of the whole-circuit,
