@@ -119,8 +119,10 @@ fast passives), extracted core, CI run, unless the row says otherwise.
 The noise is from `.noise` on the calibrated operating point: ngspice has no periodic noise
 analysis and its devices are silent in a transient, so the clocked part (which is stopped after
 `ready`) adds nothing here. At the slow, hot crossing (ss, 85 C, slow passives, 1.08 V), which CI
-does not run, the first-cut sizes gave 83.6 uVrms against this design's own target of 80; the
-specification's 100 uVrms holds there (doc/crossings.md, design review V4).
+does not run, these sizes gave 83.6 uVrms on the schematic, against this design's own target of 80
+and the specification's 100 (`make crossings` before the core was drawn, design review V4). The
+last `make crossings`, on the drawn core, printed no noise figure for its table because one
+crossing failed to converge (doc/crossings.md, signoff/pending).
 
 ## Output
 

@@ -222,3 +222,32 @@ Stepping the supply down with one operating point a step, `line` at ss_cold foun
 0.93 V, where source stepping had failed and ngspice had fallen back to a transient op. On a 50 V/s
 ramp from the same operating point at 1.20 V the excursion comes at 0.814 V (2 mV above a 25 V/s
 ramp), so `line` now ramps, and it checks that the ramp starts on the operating point at 1.20 V.
+
+## Operating points from scratch on the drawn core
+
+With every row on the extracted core and ngspice's transient fallback switched off, `cal` failed
+at ff_hot (the code-63 point of the trim range lost source stepping) and at ss_cold (one CAL
+decision), on the nominal die (`signoff sim ... cal --samples 0`); the schematic converged at both.
+More nodesets, gmin stepping, a higher itl1, fixed source steps and rshunt did not mend it, and a
+repeated `op` starts from zero each time. The fallback is now kept as a 200 us power-up, and every
+DC bench repeats each point with a fallback of 400 us and prints the change (`op_drift_uv`, rows
+`op_drift_*` at 20 uV): 7.4 to 10.2 uV over the benches and corners of the CI run of commit ef11bcc.
+The code ends of the trim range are reached by a transient from code 32. In `make crossings` the
+fallback itself stops with "timestep too small" at sf, -20 C, fast passives and on one ss_cold
+sample; those stay on the pending list.
+
+## Trim range read at the wrong codes
+
+The first transient version of the trim range gave 61.8 uV a code at ss_cold on the schematic,
+half the step of the DC version. The PWL of the five lower bits was set inside a `foreach` as
+`alter @vt$bit[pwl]`, which ngspice accepted without substituting the variable, so the code went
+from 32 to 0 and back to 32, not to 63. The five lines are now written out; the same run then gave
+126.6 uV and 3.89 mV.
+
+## Benches broken by extra operating points
+
+Adding the checked operating points to `stab` and `trimref` broke their `wrdata` lines ("no such
+function as ac1.v"): ngspice numbers plots across analyses, so the AC plots were no longer ac1 and
+ac2. Each deck now keeps the name of each AC plot as it is made. In the same merge the core's own
+loop bench lost its loop-gain figure, which read stab_run.txt by name; it now reads the file of the
+loop that was run (`signoff run signoff/ortab_core.toml`, phase margin 94.9 to 97.0 deg).
