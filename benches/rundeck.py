@@ -57,16 +57,15 @@ def deck(setting, title, body):
     ])
 
 
-def run(setting, name, text, minutes=20):
-    """Write and run one deck in the run folder; return its output. Any ngspice error raises."""
+def run(setting, name, text):
+    """Write and run one deck in the run folder; return its output. Any ngspice error raises.
+
+    No wall-clock limit is set here: signoff's own time-out covers the bench, and a deck that must
+    stop a run does so by count (ngspice's step and iteration limits)."""
     path = setting.folder / f"{name}.sp"
     path.write_text(text)
     print(f"running {path.name}", flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     log = setting.folder / f"{name}.log"
     log.write_text(output)

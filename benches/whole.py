@@ -66,7 +66,7 @@ def main():
         if not LIBRARY.is_file():
             raise MeasureError(f"{LIBRARY} is missing: run make logic first")
         setting = Setting()
-        run(setting, "whole_tran", deck(setting, "ORTAB whole circuit from a supply ramp", transient_body(setting)), 40)
+        run(setting, "whole_tran", deck(setting, "ORTAB whole circuit from a supply ramp", transient_body(setting)))
         table = read_columns(setting.folder / "whole_tran.txt", 13)
         time, vref, supply, ready, na, nb = (table[:, k] for k in range(6))
         code = final_code(table[-1, 7:13], setting.vddd)

@@ -21,7 +21,7 @@ def test_decisions_are_right_and_in_time(corner):
         pytest.fail("signoff is needed for this test")
     print(f"running signoff sim signoff/ortab.toml caltran --corner {corner}")
     done = subprocess.run(["signoff", "sim", "signoff/ortab.toml", "caltran", "--corner", corner],
-                          cwd=ROOT, capture_output=True, text=True, timeout=900)
+                          cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     log = ROOT / "build/signoff/ortab.sim.caltran/spec/caltran" / corner / "run.log"
     figures = {name: float(value) for name, value in

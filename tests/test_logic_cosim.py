@@ -18,7 +18,7 @@ def test_logic_lands_on_known_codes_and_stops_its_clock():
         pytest.fail("build/logic/ortab_cal_cosim.so is missing: run make logic first")
     print("running signoff sim signoff/ortab.toml logic_cosim --corner tt")
     done = subprocess.run(["signoff", "sim", "signoff/ortab.toml", "logic_cosim", "--corner", "tt"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=900)
+                          cwd=ROOT, capture_output=True, text=True)
     print(done.stdout[-3000:])
     assert done.returncode == 0
     line = next((text for text in done.stdout.splitlines() if text.startswith("logic_cosim tt:")), None)

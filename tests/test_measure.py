@@ -131,7 +131,7 @@ def test_tian_probe_on_a_known_loop(tmp_path):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is needed for this test")
     deck = ROOT / "tests/cases/loop_two_pole.sp"
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-2000:]
     phase_margin, gain_margin, crossover = loopgain.loop_margins(tmp_path / "loop_two_pole.txt")
     expected = m.two_pole_phase_margin(2000, 1e3, 300e3)

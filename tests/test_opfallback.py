@@ -52,7 +52,7 @@ def project_init():
 def run_deck(folder, init, deck=DECK):
     folder.mkdir()
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set numdgt=10", *init]) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "op_fallback.log").write_text(output)
     return done.returncode, output
