@@ -77,6 +77,14 @@ agreement:
 # Everything that CI runs
 check: all check-netlists char test kit-rules pending signoff agreement
 
+# Steps of make check by name, for CI's CPU table (.ci/cputime.py)
+all check-netlists: export CPU_STEP = build
+char: export CPU_STEP = char
+test: export CPU_STEP = pytest
+kit-rules: export CPU_STEP = kit-rules
+signoff: export CPU_STEP = signoff
+agreement: export CPU_STEP = agreement
+
 # Each block's shortest bench at the crossings of the ranges, outside CI: doc/crossings.md.
 # A miss there does not stop the target, so that the page lists it
 crossings:
