@@ -104,9 +104,18 @@ records:
 	$(PYTHON) benches/records.py --seeds 1000 --values $(RECORDS_VALUES) --crossings $(RECORDS_CROSSINGS) \
 		tt ss_cold ff_hot
 
-# The whole circuit at typical: Vref, trim code and ready time
+# The nominal die at typical from its supply ramp, with its progress read from the run's log as it
+# comes, since signoff sim prints a command bench's output only at the end
+RUN_FOLDER := build/signoff/ortab.sim.whole/spec/whole/tt
 run: all
-	signoff sim signoff/ortab.toml whole --corner tt
+	rm -rf $(RUN_FOLDER)
+	mkdir -p $(BUILD)
+	signoff sim signoff/ortab.toml whole --corner tt --samples 0 > $(BUILD)/run.log 2>&1 & \
+	signoff=$$!; \
+	tail -F -s 1 --pid=$$signoff $(RUN_FOLDER)/command.log 2> /dev/null; \
+	wait $$signoff; status=$$?; \
+	cat $(BUILD)/run.log; \
+	exit $$status
 
 # Datasheet curves from the last signoff run (make check or signoff run), with matplotlib in a
 # venv of their own; the layout plot runs under KLayout's Python

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -57,20 +58,37 @@ def deck(setting, title, body):
     ])
 
 
-def run(setting, name, text):
+def run(setting, name, text, progress=None):
     """Write and run one deck in the run folder; return its output. Any ngspice error raises.
 
+    ngspice's output is read as it comes: progress, if given, gets each line with ngspice's pid, may
+    print a line of its own, and returns True for a line that the log leaves out. The run's CPU time
+    is ngspice's own rusage from wait4, printed once the run ends.
     No wall-clock limit is set here: signoff's own time-out covers the bench, and a deck that must
     stop a run does so by count (ngspice's step and iteration limits)."""
     path = setting.folder / f"{name}.sp"
     path.write_text(text)
     print(f"running {path.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
+    # Line-buffer ngspice's output where stdbuf exists, so that progress lines come as they are made
+    command = ["ngspice", "-b", path.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", *command]
+    process = subprocess.Popen(command, cwd=setting.folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, errors="replace")
+    lines = []
+    for line in process.stdout:
+        if progress is None or not progress(line, process.pid):
+            lines.append(line)
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"{path.name}: ngspice took {usage.ru_utime + usage.ru_stime:.1f} s of CPU "
+          f"({usage.ru_utime:.1f} s user, {usage.ru_stime:.1f} s system)", flush=True)
+    output = "".join(lines)
     log = setting.folder / f"{name}.log"
     log.write_text(output)
-    if done.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {done.returncode}")
+    if process.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {process.returncode}")
     return check_log(log)
 
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """The whole circuit from a supply ramp, its logic in d_cosim: settling, ready, current and residual."""
 
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,10 +15,13 @@ RAMP = 10e-6
 CLOCK_START = 12e-6
 RESET_RELEASE = 15e-6
 STOP = 200e-6
+PROGRESS = 5e-6
 LIBRARY = ROOT / "build/logic/ortab_cal_cosim.so"
 OUTPUTS = ["ready", "sl_en", "eq", "cal", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 PORTS = {"ready": "lready", "sl_en": "lsl_en", "eq": "leq", "cal": "lcal",
          **{f"trim{bit}": f"lt{bit}" for bit in range(6)}}
+TRACED = ["lcal", "ready", *(f"lt{bit}" for bit in range(5, -1, -1))]
+ESCAPES = re.compile(r"\x1b\[[0-9;]*[A-Za-z]")
 
 
 def transient_body(setting):
@@ -46,13 +51,77 @@ def transient_body(setting):
         "* the next stage on ready",
         "xnext ready_next ready vddd 0 sg13g2_buf_1",
         ".control",
-        "save v(vref) i(vdd) v(ready) v(xip.xtop.na) v(xip.xtop.nb) v(vddd) " + " ".join(f"v(lt{bit})" for bit in range(5, -1, -1)),
+        "save v(vref) i(vdd) v(ready) v(xip.xtop.na) v(xip.xtop.nb) v(vddd) v(lcal) "
+        + " ".join(f"v(lt{bit})" for bit in range(5, -1, -1)),
+        "* trace prints each time point for the progress lines and leaves the time steps alone, where a",
+        "* stop and resume would change them",
+        "trace " + " ".join(f"v({node})" for node in TRACED),
         f"tran 10n {STOP:g} 0 50n",
         "set wr_singlescale",
         "wrdata whole_tran.txt v(vref) i(vdd) v(ready) v(xip.xtop.na) v(xip.xtop.nb) v(vddd) "
         + " ".join(f"v(lt{bit})" for bit in range(5, -1, -1)),
         ".endc",
     ])
+
+
+class Progress:
+    """Reads ngspice's trace of the traced nodes and prints, every PROGRESS of simulated time, the time
+    reached, the phase of the calibration and the trim code, with the CPU time of the run so far.
+    Returns True for a line of the trace, which the run's log leaves out."""
+
+    def __init__(self, vddd, out=None):
+        self.vddd = vddd
+        self.out = out
+        self.point = None
+        self.mark = PROGRESS
+        self.calibrated = False
+
+    def phase(self, time, cal, ready):
+        if ready > self.vddd / 2:
+            return "READY"
+        if cal > self.vddd / 2:
+            self.calibrated = True
+            return "CAL"
+        if self.calibrated:
+            return "SETTLE"
+        return "ramp" if time < RESET_RELEASE else "WAIT"
+
+    def __call__(self, line, pid=None):
+        text = ESCAPES.sub("", line).strip()
+        if text.startswith("Execution trace"):
+            self.point = {}
+            return True
+        name, colon, value = (part.strip() for part in text.partition(":"))
+        if self.point is None or not colon or name not in ("time", *TRACED):
+            self.point = None
+            return False
+        try:
+            self.point[name] = float(value)
+        except ValueError:
+            self.point = None
+            return False
+        if len(self.point) == len(TRACED) + 1 and self.point["time"] >= self.mark * (1 - 1e-9):
+            self.show(self.point, pid)
+        return True
+
+    def show(self, point, pid):
+        time = point["time"]
+        while self.mark <= time * (1 + 1e-9):
+            self.mark += PROGRESS
+        code = "".join("1" if point[f"lt{bit}"] > self.vddd / 2 else "0" for bit in range(5, -1, -1))
+        cpu = cpu_seconds(pid)
+        spent = f", {cpu:.0f} s CPU" if cpu is not None else ""
+        print(f"whole: {time * 1e6:5.1f} us of {STOP * 1e6:g} us, {self.phase(time, point['lcal'], point['ready']):6s} "
+              f"trim {code}{spent}", file=self.out or sys.stdout, flush=True)
+
+
+def cpu_seconds(pid):
+    """User and system time of a running process from /proc, or None where it can't be read."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError, TypeError):
+        return None
 
 
 def final_code(row, vddd):
@@ -66,7 +135,8 @@ def main():
         if not LIBRARY.is_file():
             raise MeasureError(f"{LIBRARY} is missing: run make logic first")
         setting = Setting()
-        run(setting, "whole_tran", deck(setting, "ORTAB whole circuit from a supply ramp", transient_body(setting)))
+        run(setting, "whole_tran", deck(setting, "ORTAB whole circuit from a supply ramp", transient_body(setting)),
+            progress=Progress(setting.vddd))
         table = read_columns(setting.folder / "whole_tran.txt", 13)
         time, vref, supply, ready, na, nb = (table[:, k] for k in range(6))
         code = final_code(table[-1, 7:13], setting.vddd)
@@ -94,6 +164,8 @@ def main():
     settle = settled(time, vref, vref_dc)
     if settle is not None:
         print(f"t_settle_us = {settle * 1e6:.4g}")
+    print(f"whole: Vref {vref[-1]:.6g} V at {STOP * 1e6:g} us, trim code {code} ({code:06b}), "
+          f"ready at {t_ready * 1e6:.4g} us, residual {residual:.4g} mV", flush=True)
     return 0
 
 

@@ -1,5 +1,6 @@
 """Tests of the command benches' deck running and reading."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -11,6 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rundeck  # noqa: E402
 import whole  # noqa: E402
 from measure import MeasureError  # noqa: E402
+
+TRACE = ROOT / "tests/cases/whole_trace.log"
 
 
 def test_printed_reads_names_and_refuses_missing_ones():
@@ -69,3 +72,89 @@ def test_static_inputs_and_held_code():
     assert rundeck.held_code(rundeck.Setting(environment | {"SIGNOFF_TRIM": "63"})) == 63
     with pytest.raises(MeasureError):
         rundeck.held_code(rundeck.Setting(environment | {"SIGNOFF_TRIM": "64"}))
+
+
+def test_progress_from_a_trace_every_five_microseconds(capsys):
+    progress = whole.Progress(1.2)
+    lines = TRACE.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not progress(line)]
+    assert capsys.readouterr().out.splitlines() == [
+        "whole:   5.0 us of 200 us, ramp   trim 100000",
+        "whole:  10.0 us of 200 us, ramp   trim 100000",
+        "whole:  85.0 us of 200 us, CAL    trim 010000",
+        "whole: 110.0 us of 200 us, SETTLE trim 011111",
+        "whole: 140.0 us of 200 us, READY  trim 011111",
+        "whole: 200.0 us of 200 us, READY  trim 011111",
+    ]
+
+    # The log keeps every line but the trace: the warning, the garbled point and the end
+    assert [line.strip() for line in kept] == [
+        "Warning: node lcal non-existent in Transient Analysis.",
+        "lt2:   1.2.3\x1b[K", "lt1:   1.3906e-09\x1b[K", "lt0:   1.3906e-09\x1b[K", "", "No. of Data Rows : 14478"]
+
+
+def test_progress_phase_and_code_at_another_supply(capsys):
+    # At 1.08 V a level of 0.6 V is above half the logic supply, and a low cal after reset is WAIT
+    progress = whole.Progress(1.08)
+    block = ["\tExecution trace", "time: 1.2e-04", "lcal: 0.5", "ready: 0.6",
+             "lt5: 0.6", "lt4: 0.5", "lt3: 0", "lt2: 1.08", "lt1: 0", "lt0: 0.55"]
+    assert all(progress(line) for line in block)
+    assert capsys.readouterr().out.strip() == "whole: 120.0 us of 200 us, READY  trim 100101"
+    progress = whole.Progress(1.08)
+    assert all(progress(line.replace("ready: 0.6", "ready: 0.5")) for line in block)
+    assert "WAIT" in capsys.readouterr().out
+
+
+def test_trace_lines_of_the_deck():
+    body = whole.transient_body(rundeck.Setting({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": ".",
+                                                  "SIGNOFF_VDD": "1.2"}))
+    lines = body.splitlines()
+    trace = lines.index("trace v(lcal) v(ready) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)")
+    assert lines[trace + 1] == "tran 10n 0.0002 0 50n"
+    assert not any(line.startswith(("stop", "resume")) for line in lines)
+    saved = next(line for line in lines if line.startswith("save ")).split()
+    assert all(f"v({node})" in saved for node in whole.TRACED)
+
+
+def test_cpu_seconds_of_a_process():
+    assert whole.cpu_seconds(os.getpid()) >= 0
+    assert whole.cpu_seconds(None) is None
+    assert whole.cpu_seconds(2 ** 30) is None
+
+
+def fake_ngspice(tmp_path, text, code=0):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    script = binary / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {code}\n")
+    script.chmod(0o755)
+    return binary
+
+
+def test_run_passes_each_line_to_progress_and_keeps_the_log(tmp_path, monkeypatch, capsys):
+    text = "Doing analysis at TEMP = 27\n" + TRACE.read_text() + "vref_dc = 0.448"
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, text)}:{os.environ['PATH']}")
+    setting = rundeck.Setting({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                               "SIGNOFF_VDD": "1.2"})
+    seen = []
+    output = rundeck.run(setting, "fake", "title\n.end\n", progress=whole.Progress(1.2))
+    printed = capsys.readouterr().out
+    assert printed.count("whole: ") == 6 and "fake.sp: ngspice took" in printed
+    assert "Execution trace" not in output and "Warning: node lcal" in output
+    assert rundeck.printed(output, "vref_dc") == [0.448]
+    assert (tmp_path / "fake.log").read_text() == output
+
+    rundeck.run(setting, "fake", "title\n.end\n", progress=lambda line, pid: seen.append(line.strip()))
+    assert seen[0] == "Doing analysis at TEMP = 27" and seen[-1] == "vref_dc = 0.448"
+    assert "Execution trace" in (tmp_path / "fake.log").read_text()
+
+
+def test_run_fails_on_an_exit_code_or_a_missing_analysis(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, 'Doing analysis at TEMP = 27', code=3)}:{os.environ['PATH']}")
+    setting = rundeck.Setting({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                               "SIGNOFF_VDD": "1.2"})
+    with pytest.raises(MeasureError, match="exited with 3"):
+        rundeck.run(setting, "fake", "title\n.end\n")
+    (tmp_path / "bin/ngspice").write_text("#!/bin/sh\necho half a log\n")
+    with pytest.raises(MeasureError, match="no analysis"):
+        rundeck.run(setting, "fake", "title\n.end\n")

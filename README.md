@@ -119,10 +119,22 @@ limits, DRC, LVS and extraction included. Only a run whose last line
 is `SIGNOFF PASS` is signed off. The CI run above ended `SIGNOFF PASS` for both configurations;
 `signoff/pending` holds only the project's own records, each with its reason.
 
-Run the whole circuit at typical, from a 10 us supply ramp with the logic in d_cosim, printing
-Vref, the trim code and the ready time:
+Run the nominal die at typical, from a 10 us supply ramp with the logic in d_cosim:
 
     make run
+
+It prints a line for every 5 us of simulated time, with the logic's phase (ramp until reset is
+released, then WAIT, CAL, SETTLE and READY), the trim code and ngspice's CPU time so far. It ends
+with Vref, the trim code, the ready time and the residual offset:
+
+    whole:  85.0 us of 200 us, CAL    trim 010000, 168 s CPU
+    whole: 110.0 us of 200 us, SETTLE trim 011111, 240 s CPU
+    whole: 140.0 us of 200 us, READY  trim 011111, 303 s CPU
+    whole: Vref 0.448848 V at 200 us, trim code 31 (011111), ready at 136 us, residual 0.05931 mV
+
+From an empty build folder, `make run` took 7 min 28 s of wall time and 451 s of CPU time on an
+8-core machine shared with other work, 432 s of it in the transient (extracted core). The five
+mismatch samples of the same bench run only in `make check`.
 
 Build everything, run the tests and sign off every configuration in `signoff/` (what CI runs):
 
