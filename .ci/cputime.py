@@ -42,17 +42,25 @@ def run_folder(path):
     return None
 
 
-def label(environ, cwd, argv=()):
-    """What a process works for: a signoff run folder (its SIGNOFF_DIR, its working folder, or the
-    --out of a nested signoff run, as for a fault), a make step named by CPU_STEP, or other."""
+def label(environ, cwd, argv=(), output=""):
+    """What a process works for: a signoff run folder (its SIGNOFF_DIR, its working folder, the
+    --out of a nested signoff run, or the log that its output goes to, as for a fault's build in
+    signoff's copy of the project), a make step named by CPU_STEP, or other."""
     argv = list(argv)
     out = argv[argv.index("--out") + 1] if "--out" in argv[:-1] else None
-    for place in (environ.get("SIGNOFF_DIR"), cwd, out):
+    for place in (environ.get("SIGNOFF_DIR"), cwd, out, output):
         if place and (folder := run_folder(place)):
             return f"run:{folder}"
     if environ.get(STEP_VARIABLE):
         return f"step:{environ[STEP_VARIABLE]}"
     return "other"
+
+
+def read_link(path):
+    try:
+        return os.readlink(path)
+    except OSError:
+        return ""
 
 
 def read_argv(pid):
@@ -130,11 +138,8 @@ def sample(output, ancestor, interval):
             key = (pid, start)
             name = records.get(key, ("",))[0]
             if not name.startswith("run:"):
-                try:
-                    cwd = os.readlink(f"/proc/{pid}/cwd")
-                except OSError:
-                    cwd = ""
-                name = label(read_environ(pid), cwd, read_argv(pid))
+                cwd, log = (read_link(f"/proc/{pid}/{link}") for link in ("cwd", "fd/1"))
+                name = label(read_environ(pid), cwd, read_argv(pid), log)
             records[key] = (name, max(ticks, records.get(key, ("", 0))[1]), command)
         if time.monotonic() - saved > SAVE_EVERY:
             save(records, output)
@@ -196,7 +201,9 @@ def place(name):
     if name.startswith("run:"):
         parts = name[4:].split("/")
         if len(parts) >= 4 and parts[1] == "faults":
-            return "fault", f"{parts[0]}:{parts[2]}", "/".join(parts[4:]) or "-"
+            # A fault's nested run is under run/; its patch and build write logs beside it
+            run = ("/".join(parts[4:]) or "-") if parts[3] == "run" else parts[3]
+            return "fault", f"{parts[0]}:{parts[2]}", run
         if len(parts) >= 4 and parts[1] == "spec":
             return "bench", f"{parts[0]}:{parts[2]}", parts[3]
         return "signoff", f"{parts[0]}:{parts[1]}", "/".join(parts[2:]) or "-"
@@ -230,6 +237,10 @@ def minutes(seconds):
     return f"{seconds / 60:.1f}"
 
 
+def whole_seconds(seconds):
+    return f"{seconds:.0f}"
+
+
 GROUPS = {"bench": "bench", "corner": "bench at corner", "fault": "fault", "signoff": "signoff",
           "step": "step", "other": "other"}
 
@@ -240,11 +251,12 @@ def report(rows, shell=None, wall=None):
     table = summarise(rows)
     sampled = sum(row[3] for row in rows)
     lines = ["CPU time by bench, fault and step (user + system, sampled from /proc)", "",
-             "| group | name | CPU min | runs | largest run | its CPU min |",
-             "|---|---|---|---|---|---|"]
+             "| group | name | CPU min | CPU s | runs | largest run | its CPU s |",
+             "|---|---|---|---|---|---|---|"]
     for group, title in GROUPS.items():
         for key, total, count, largest, largest_cpu in table.get(group, []):
-            lines.append(f"| {title} | {key} | {minutes(total)} | {count} | {largest} | {minutes(largest_cpu)} |")
+            lines.append(f"| {title} | {key} | {minutes(total)} | {whole_seconds(total)} | {count} | {largest} "
+                         f"| {whole_seconds(largest_cpu)} |")
     lines += ["", f"sampled: {minutes(sampled)} CPU min"]
     if shell is not None:
         own, children = shell

@@ -33,12 +33,18 @@ def test_labels_by_run_folder_then_step():
     assert cputime.label({}, "/w/p") == "other"
     nested = ["signoff", "run", "signoff/ortab.toml", "--out", "/w/p/build/signoff/ortab/faults/msb/run", "-j", "2"]
     assert cputime.label({"CPU_STEP": "signoff"}, "/var/tmp/copy", nested) == "run:ortab/faults/msb/run"
+    # A fault's build runs in signoff's copy, with its output in the fault's build log
+    assert cputime.label({"CPU_STEP": "signoff"}, "/var/tmp/copy", ["make", "layout"],
+                         "/w/p/build/signoff/ortab_core/faults/well/build.log") == "run:ortab_core/faults/well/build.log"
+    assert cputime.label({"CPU_STEP": "signoff"}, "/var/tmp/copy", [], "pipe:[4711]") == "step:signoff"
 
 
 def test_places_benches_faults_and_steps():
     assert cputime.place("run:ortab/spec/whole/tt_sample_2") == ("bench", "ortab:whole", "tt_sample_2")
     assert cputime.place("run:ortab/faults/msb_swapped/run/spec/cal/tt") == \
         ("fault", "ortab:msb_swapped", "spec/cal/tt")
+    assert cputime.place("run:ortab/faults/msb_swapped/run") == ("fault", "ortab:msb_swapped", "-")
+    assert cputime.place("run:ortab_core/faults/well/build.log") == ("fault", "ortab_core:well", "build.log")
     assert cputime.place("run:ortab_core/cells/ortab_core") == ("signoff", "ortab_core:cells", "ortab_core")
     assert cputime.place("step:char") == ("step", "char", "-")
     assert [cputime.corner(point) for point in ["tt", "ss_cold", "tt_sample_12", "ff_hot_temp=-20_vdd=1.32",
@@ -63,9 +69,9 @@ def test_known_table():
     shell = cputime.shell_cpu((CASES / "ci_times.txt").read_text())
     assert shell == pytest.approx((0.6, 1470.0))
     text = cputime.report(rows, shell, wall=1800.0)
-    assert "| bench | ortab:whole | 14.0 | 2 | ss_cold | 8.0 |" in text
-    assert "| bench at corner | ortab:cal tt | 1.9 | 3 | tt_sample_1 | 0.8 |" in text
-    assert "| fault | ortab:trimdac_msb_swapped | 2.7 | 2 | spec/cal/tt_sample_1 | 1.5 |" in text
+    assert "| bench | ortab:whole | 14.0 | 840 | 2 | ss_cold | 480 |" in text
+    assert "| bench at corner | ortab:cal tt | 1.9 | 115 | 3 | tt_sample_1 | 45 |" in text
+    assert "| fault | ortab:trimdac_msb_swapped | 2.7 | 160 | 2 | spec/cal/tt_sample_1 | 90 |" in text
     assert "sampled: 22.2 CPU min" in text
     assert "CI shell: 0.6 CPU s; its children (bash times): 24.5 CPU min, of which 2.3 not sampled" in text
     assert "wall: 30.0 min" in text
