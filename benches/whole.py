@@ -74,6 +74,7 @@ class Progress:
         self.out = out
         self.point = None
         self.mark = PROGRESS
+        self.shown = 0
         self.calibrated = False
 
     def phase(self, time, cal, ready):
@@ -108,6 +109,7 @@ class Progress:
         time = point["time"]
         while self.mark <= time * (1 + 1e-9):
             self.mark += PROGRESS
+        self.shown += 1
         code = "".join("1" if point[f"lt{bit}"] > self.vddd / 2 else "0" for bit in range(5, -1, -1))
         cpu = cpu_seconds(pid)
         spent = f", {cpu:.0f} s CPU" if cpu is not None else ""
@@ -135,8 +137,11 @@ def main():
         if not LIBRARY.is_file():
             raise MeasureError(f"{LIBRARY} is missing: run make logic first")
         setting = Setting()
+        progress = Progress(setting.vddd)
         run(setting, "whole_tran", deck(setting, "ORTAB whole circuit from a supply ramp", transient_body(setting)),
-            progress=Progress(setting.vddd))
+            progress=progress)
+        if not progress.shown:
+            print("whole: no progress was shown, because ngspice printed no trace of the logic's nodes", flush=True)
         table = read_columns(setting.folder / "whole_tran.txt", 13)
         time, vref, supply, ready, na, nb = (table[:, k] for k in range(6))
         code = final_code(table[-1, 7:13], setting.vddd)

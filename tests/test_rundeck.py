@@ -78,6 +78,7 @@ def test_progress_from_a_trace_every_five_microseconds(capsys):
     progress = whole.Progress(1.2)
     lines = TRACE.read_text().splitlines(keepends=True)
     kept = [line for line in lines if not progress(line)]
+    assert progress.shown == 6
     assert capsys.readouterr().out.splitlines() == [
         "whole:   5.0 us of 200 us, ramp   trim 100000",
         "whole:  10.0 us of 200 us, ramp   trim 100000",
@@ -103,6 +104,11 @@ def test_progress_phase_and_code_at_another_supply(capsys):
     progress = whole.Progress(1.08)
     assert all(progress(line.replace("ready: 0.6", "ready: 0.5")) for line in block)
     assert "WAIT" in capsys.readouterr().out
+
+    # A log without the trace shows nothing and passes every line to the log
+    progress = whole.Progress(1.2)
+    assert not any(progress(line) for line in ["time: 1e-04", "lcal: 1.2", "No. of Data Rows : 14478"])
+    assert progress.shown == 0 and capsys.readouterr().out == ""
 
 
 def test_trace_lines_of_the_deck():

@@ -140,6 +140,11 @@ Build everything, run the tests and sign off every configuration in `signoff/` (
 
     make check
 
+CI runs it through `.ci/run`, which ends with its wall time, the CPU time of its children (bash's
+`times`) and a table of CPU time by bench, by bench and corner, by fault and by step of `make
+check`. `.ci/cputime.py` samples every process under CI from /proc and names it by its signoff run
+folder, so a fault's runs count for the fault. CI fails when that table can't be made.
+
 `make char` alone runs the DTMOST characterisation (doc/dtmost.md). `make model-params` runs the
 model bench at tt and refreshes `tests/cases/ortab_model_tt.params`, the parameters that the tests
 and the logic bench read without a transistor run; CI never runs it.
