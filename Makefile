@@ -108,9 +108,10 @@ records:
 # comes, since signoff sim prints a command bench's output only at the end
 RUN_FOLDER := build/signoff/ortab.sim.whole/spec/whole/tt
 run: all
-	rm -rf $(RUN_FOLDER)
-	mkdir -p $(BUILD)
-	signoff sim signoff/ortab.toml whole --corner tt --samples 0 > $(BUILD)/run.log 2>&1 & \
+	@rm -rf $(RUN_FOLDER)
+	@mkdir -p $(BUILD)
+	@echo "signoff sim signoff/ortab.toml whole --corner tt --samples 0, the nominal die from its supply ramp"
+	@signoff sim signoff/ortab.toml whole --corner tt --samples 0 > $(BUILD)/run.log 2>&1 & \
 	signoff=$$!; \
 	tail -F -s 1 --pid=$$signoff $(RUN_FOLDER)/command.log 2> /dev/null; \
 	wait $$signoff; status=$$?; \
