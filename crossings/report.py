@@ -17,6 +17,7 @@ MARGINS = ROOT / "build/signoff/ortab_crossings.sim.margins/spec/margins"
 PAGE = ROOT / "doc/crossings.md"
 STAMPS = (ROOT / "build/crossings.start", ROOT / "build/crossings.end")
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+VOIDED = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 # Columns of the corner table: row, heading
 COLUMNS = [
@@ -70,6 +71,59 @@ def read_values(path):
     return values
 
 
+def run_folders(corner, row):
+    """The folders of a row's runs at a corner, as signoff names them: the corner, then each condition."""
+    conditions = [[]]
+    for name, setting in row.get("at", {}).items():
+        conditions = [done + [f"{name}={value}"] for done in conditions for value in (setting if isinstance(setting, list) else [setting])]
+    return [re.sub(r"[^\w.+-]", "_", " ".join([corner, *done])) for done in conditions]
+
+
+def read_log(folder, quantity):
+    """(value, reason) from a run's log: its last printed value of the quantity, or why there is none."""
+    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+    if not logs:
+        return None, "no run"
+    text = logs[0].read_text(errors="replace")
+    if match := VOIDED.search(text):
+        line = text[text.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip()
+        return None, f"the run failed ({line[:160]})"
+    found = [float(value) for name, value in PRINTED.findall(text) if name.lower() == quantity.lower()]
+    if not found:
+        return None, f"the run printed no {quantity}"
+    return found[-1], ""
+
+
+def figures_by_corner(config, values, spec):
+    """{row: {corner: (value, reason)}} for every row without samples: the figure that signoff judged
+    (values.csv), else the one the corner's run printed, else why it gave none."""
+    corners = [corner["name"] for corner in config["corner"]]
+    table = {}
+    for row in config["spec"]:
+        if row.get("samples"):
+            continue
+        bench, quantity = row["figure"].split(".", 1)
+        judged = {}
+        for where, value in values.get(row["name"], []):
+            judged.setdefault(corner_of(where), []).append(value)
+        found = {}
+        for corner in row.get("corners", corners):
+            if corner in judged:
+                found[corner] = (pick(row, judged[corner]), "")
+                continue
+            readings = [read_log(spec / bench / folder, quantity) for folder in run_folders(corner, row)]
+            numbers = [value for value, _ in readings if value is not None]
+            reasons = [reason for _, reason in readings if reason]
+            found[corner] = (pick(row, numbers), "") if numbers and not reasons else (None, reasons[0])
+        table[row["name"]] = found
+    return table
+
+
+def pick(row, numbers):
+    """The worst of a row's numbers: the least for a lone min, else the greatest."""
+    return min(numbers) if row.get("min") is not None and row.get("max") is None else max(numbers)
+
+
 def corner_of(where):
     return where.split(",")[0].split()[0]
 
@@ -115,7 +169,7 @@ def read_samples(corners):
     return found
 
 
-def page(config, report, values, margins, samples, faults, kept, minutes):
+def page(config, report, values, figures, margins, samples, faults, kept, minutes):
     rows = {row["name"]: row for row in config["spec"]}
     corners = config["corner"]
     items = {item["name"]: item for check in report.get("checks", {}).values() for item in check.get("items", [])}
@@ -129,8 +183,9 @@ def page(config, report, values, margins, samples, faults, kept, minutes):
         "CI signs ORTAB off at three corners (tt at 27 C and 1.2 V, ss at -20 C and 1.08 V with slow passives, ff at",
         "85 C and 1.32 V with fast passives). This page holds the nominal die at the crossings of the specification's",
         "ranges that CI does not run: every MOS section of the kit (tt, ss, ff, sf, fs) at -20 and 85 C at 1.08 V, the",
-        "lower supply, with the resistor and capacitor corners at both ends against the transistors, and CI's ss_cold",
-        "and ff_hot for the mismatch samples. Every figure is from the extracted core with the other blocks as",
+        "lower supply, with the resistor and capacitor corners at both ends against the transistors, ff at -20 C and",
+        "1.32 V with fast passives, and CI's ss_cold and ff_hot for the mismatch samples. Every figure is from the",
+        "extracted core with the other blocks as",
         "schematics, except the saturation margins, which are from the schematic. The benches are each block's",
         "shortest: line, the saturation margins, noise, stab, tc, cal, zout, start-up after a 1 us ramp and wake. The",
         "whole-circuit transient is left out; CI runs it at its three corners.",
@@ -138,7 +193,7 @@ def page(config, report, values, margins, samples, faults, kept, minutes):
         "Run `make crossings` to renew it. It runs `signoff run crossings/ortab_crossings.toml -j 3`, then the",
         "saturation margins with `signoff sim crossings/ortab_crossings.toml margins --schematic -j 2` (that bench",
         "probes devices by name, which an extracted netlist does not keep), then `crossings/report.py`, which writes",
-        f"this page from signoff's values.csv and report.json. The last run took {minutes} and ended SIGNOFF",
+        f"this page from signoff's values.csv and report.json and from each run's own log. The last run took {minutes} and ended SIGNOFF",
         f"{report['verdict']}.",
         "",
         "The configuration includes no locked limits file, so that CI's corners and the rows of the whole-circuit,",
@@ -159,11 +214,17 @@ def page(config, report, values, margins, samples, faults, kept, minutes):
               "| row | limit | worst | unit | where | least | greatest | status |", "|---|---|---|---|---|---|---|---|"]
     misses = []
     for name, row in rows.items():
-        found = values.get(name, [])
+        if name in figures:
+            found = [(corner, value) for corner, (value, _) in figures[name].items() if value is not None]
+            absent = [(corner, reason) for corner, (value, reason) in figures[name].items() if value is None]
+        else:
+            found, absent = values.get(name, []), []
+        misses += [f"{name} gave no figure at {corner}: {reason}" for corner, reason in absent]
         if not found:
             reason = items.get(name, {}).get("text") or notes.get(name) or "no value"
             lines.append(f"| {row.get('about', name)} | {limit_text(row)} | | {row.get('unit', '')} | | | | not measured |")
-            misses.append(f"{name}: {reason.removeprefix('not measured: ')}")
+            if not absent:
+                misses.append(f"{name}: {reason.removeprefix('not measured: ')}")
             continue
         outside = [(where, value) for where, value in found if not within(row, value)]
         if row.get("max") is not None:
@@ -175,6 +236,8 @@ def page(config, report, values, margins, samples, faults, kept, minutes):
         status = "reported" if row.get("stretch") and not outside else ("missed" if outside else "met")
         if row.get("stretch") and outside:
             status = "missed (stretch)"
+        if absent:
+            status += f", no figure at {len(absent)} of {len(absent) + len(found)}"
         least, greatest = min(value for _, value in found), max(value for _, value in found)
         if row.get("stretch") and row.get("min") is None and row.get("max") is None:
             worst = ("", None)
@@ -187,14 +250,20 @@ def page(config, report, values, margins, samples, faults, kept, minutes):
         lines.append(f"| {name} | at least 4 | {number(value)} | | ss_cold, ff_hot | | | {'met' if value >= 4 else 'missed'} |")
 
     # Every figure of a row at every corner
-    lines += ["", "## Figures by corner", "", "Nominal die; start-up after a 1 us supply ramp.", "",
+    lines += ["", "## Figures by corner", "",
+              "Nominal die; start-up after a 1 us supply ramp. Each figure is the one signoff judged, or where signoff",
+              "judged none for the row (a run failed elsewhere) the one that the corner's own run printed; \"none\" marks a",
+              "corner whose run gave no figure, named under Misses.", "",
               "| corner | " + " | ".join(heading for _, heading in COLUMNS) + " |",
               "|---" * (len(COLUMNS) + 1) + "|"]
     for corner in corners:
         cells = []
         for name, _ in COLUMNS:
-            match = [value for where, value in values.get(name, []) if corner_of(where) == corner["name"] and "sample" not in where]
-            cells.append(number(match[0]) if match else "")
+            if corner["name"] not in figures.get(name, {}):
+                cells.append("")
+                continue
+            value, _ = figures[name][corner["name"]]
+            cells.append(number(value) if value is not None else "none")
         lines.append(f"| {corner['name']} | " + " | ".join(cells) + " |")
 
     # Mismatch samples, as the runs that converged printed them
@@ -287,7 +356,8 @@ def main():
         print(f"reading the cal samples at {', '.join(sampled)}")
         samples = read_samples(sampled)
         faults = failed_runs(samples)
-        text, misses = page(config, report, values, margins, samples, faults, kept, minutes)
+        figures = figures_by_corner(config, values, RUN / "spec")
+        text, misses = page(config, report, values, figures, margins, samples, faults, kept, minutes)
     except (ReportError, json.JSONDecodeError) as error:
         print(f"Error: {error}")
         return 1
