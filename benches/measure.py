@@ -55,6 +55,14 @@ def end_error_pct(end, running):
     return abs(end - running) / running * 100
 
 
+def core_share_pct(drop_mv, running_drop_mv):
+    """The core's current as % of its running current, from the drop across R2 (vref's tap less na),
+    with its sign: a drop of the wrong sign is no current the core can carry."""
+    if not (math.isfinite(drop_mv) and math.isfinite(running_drop_mv)) or running_drop_mv <= 0:
+        raise MeasureError(f"can't compare a drop of {drop_mv!r} mV with a running drop of {running_drop_mv!r} mV")
+    return drop_mv / running_drop_mv * 100
+
+
 def settled(time, value, final, tolerance=0.01):
     """settle_time, or None with a printed reason when the value never reaches final."""
     try:

@@ -54,6 +54,21 @@ def test_end_error_pct_refuses_a_missing_running_state():
         m.end_error_pct(float("nan"), 0.45)
 
 
+def test_core_share_known_answer_and_sign():
+    # 1.2 mV across R2 against 24 mV running is 5 %; a reversed drop keeps its sign
+    assert m.core_share_pct(1.2, 24.0) == pytest.approx(5.0)
+    assert m.core_share_pct(-1.2, 24.0) == pytest.approx(-5.0)
+    assert m.core_share_pct(24.0, 1.2) == pytest.approx(2000.0)
+
+
+def test_core_share_refuses_a_dead_or_missing_running_state():
+    for running in (0.0, -24.0, float("nan")):
+        with pytest.raises(m.MeasureError):
+            m.core_share_pct(1.2, running)
+    with pytest.raises(m.MeasureError):
+        m.core_share_pct(float("nan"), 24.0)
+
+
 def test_settled_gives_the_time_or_none_with_a_reason(capsys):
     time = np.linspace(0, 100e-6, 10001)
     value = 0.45 * (1 - np.exp(-time / 10e-6))
