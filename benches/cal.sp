@@ -4,27 +4,30 @@ ORTAB calibration: DC replay of the search through the slicer
 
 .control
 * Calibrated RUN
-op
-* Check the point: repeat it with twice the transient fallback; a point found by iteration
-* or source stepping repeats exactly, a fallback only if it had settled
-let check0 = v(xip.xtop.na)
+option reltol=1e-4
+dc temp 27 $ortab_stop $ortab_step
+let last = length(v(vref)) - 1
+* Check the point as in the search: the sweep again in twice the steps
+let check0 = v(xip.xtop.na)[last]
 set check0 = "$&check0"
-let check1 = v(xip.xtop.nb)
+let check1 = v(xip.xtop.nb)[last]
 set check1 = "$&check1"
-let check2 = v(xip.xtop.ld2)
+let check2 = v(xip.xtop.ld2)[last]
 set check2 = "$&check2"
-let check3 = v(vref)
+let check3 = v(vref)[last]
 set check3 = "$&check3"
 optran 1 0 1 100n 400u 0
-op
-let drift = (abs(v(xip.xtop.na) - $check0) + abs(v(xip.xtop.nb) - $check1) + abs(v(xip.xtop.ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+dc temp 27 $ortab_fine_stop $ortab_fine
+optran 1 0 1 100n 200u 0
+option reltol=1e-3
+let last = length(v(vref)) - 1
+let drift = (abs(v(xip.xtop.na)[last] - $check0) + abs(v(xip.xtop.nb)[last] - $check1) + abs(v(xip.xtop.ld2)[last] - $check2) + abs(v(vref)[last] - $check3)) * 1e6
 let worst = $op_drift
 let worst = (worst + drift + abs(worst - drift)) / 2
 set op_drift = "$&worst"
-optran 1 0 1 100n 200u 0
-let offset_residual_mv = abs(v(xip.xtop.nb) - v(xip.xtop.na)) * 1000
-let vref_cal_mv = v(vref) * 1000
-let vg_after_v = v(xip.xtop.vg)
+let offset_residual_mv = abs(v(xip.xtop.nb)[last] - v(xip.xtop.na)[last]) * 1000
+let vref_cal_mv = v(vref)[last] * 1000
+let vg_after_v = v(xip.xtop.vg)[last]
 print offset_residual_mv vref_cal_mv vg_after_v
 
 * Trim range of this die, input-referred, from codes 0, 32 and 63 in RUN. The code ends are reached

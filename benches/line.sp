@@ -4,7 +4,7 @@ ORTAB line sensitivity and headroom
 
 .control
 * Vref at 1.20, 1.08 and 1.32 V (in units of 10 mV), with vddd and every pin tied high
-* moving with vdd; each op's plot is kept by name, since vectors belong to their plot
+* moving with vdd; each point's Vref is kept by name
 foreach level 120 108 132
   let supply = $level / 100
   alter vdd dc = $&supply
@@ -14,27 +14,31 @@ foreach level 120 108 132
     let high = (floor($ortab_code / 2^$bit) - 2 * floor($ortab_code / 2^($bit + 1))) * supply
     alter vt$bit dc = $&high
   end
-  op
-  * Check the point: repeat it with twice the transient fallback; a point found by iteration
-  * or source stepping repeats exactly, a fallback only if it had settled
-  let check0 = v(xip.xtop.na)
+  option reltol=1e-4
+  dc temp 27 $ortab_stop $ortab_step
+  let last = length(v(vref)) - 1
+  * Check the point as in the search: the sweep again in twice the steps
+  let check0 = v(xip.xtop.na)[last]
   set check0 = "$&check0"
-  let check1 = v(xip.xtop.nb)
+  let check1 = v(xip.xtop.nb)[last]
   set check1 = "$&check1"
-  let check2 = v(xip.xtop.ld2)
+  let check2 = v(xip.xtop.ld2)[last]
   set check2 = "$&check2"
-  let check3 = v(vref)
+  let check3 = v(vref)[last]
   set check3 = "$&check3"
   optran 1 0 1 100n 400u 0
-  op
-  let drift = (abs(v(xip.xtop.na) - $check0) + abs(v(xip.xtop.nb) - $check1) + abs(v(xip.xtop.ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+  dc temp 27 $ortab_fine_stop $ortab_fine
+  optran 1 0 1 100n 200u 0
+  option reltol=1e-3
+  let last = length(v(vref)) - 1
+  let drift = (abs(v(xip.xtop.na)[last] - $check0) + abs(v(xip.xtop.nb)[last] - $check1) + abs(v(xip.xtop.ld2)[last] - $check2) + abs(v(vref)[last] - $check3)) * 1e6
   let worst = $op_drift
   let worst = (worst + drift + abs(worst - drift)) / 2
   set op_drift = "$&worst"
-  optran 1 0 1 100n 200u 0
-  set plot_$level = "$curplot"
+  let vref_end = v(vref)[last]
+  set vref_$level = "$&vref_end"
 end
-let line_mv_per_v = abs({$plot_132}.v(vref) - {$plot_108}.v(vref)) / 0.24 * 1000
+let line_mv_per_v = abs($vref_132 - $vref_108) / 0.24 * 1000
 print line_mv_per_v
 
 * Lowest supply: hold 1.20 V for 2 ms, then ramp vdd, vddd and every pin tied high down to
@@ -74,7 +78,7 @@ tran 10u 16m
 set wr_singlescale
 wrdata line_ramp.txt v(vdd) v(vref)
 meas tran vref_held find v(vref) at=2m
-let reference = {$plot_120}.v(vref)
+let reference = $vref_120
 let start_error = abs(vref_held - reference)
 if start_error gt 1e-4
   echo "Error: after the hold Vref is $&start_error V away from the operating point at 1.20 V"

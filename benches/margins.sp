@@ -15,7 +15,7 @@ foreach bit 5 4 3 2 1 0
   let level = (floor(bits / 2^$bit) - 2 * floor(bits / 2^($bit + 1))) * low
   alter vt$bit dc = $&level
 end
-op
+dc temp 27 $ortab_stop $ortab_step
 
 * Vsd less Vdsat in mV: branch sources, cascodes, tail, vbn copy, second-stage load
 let sat_margin_ma_mv = (@n.xip.xtop.xcore.xma.nsg13_lv_pmos[vds] - @n.xip.xtop.xcore.xma.nsg13_lv_pmos[vdss]) * 1000

@@ -6,24 +6,27 @@ ORTAB temperature coefficient at the default PTAT code
 * Hold the code found at the corner's temperature, sweep from 27 C to -20 C and to 85 C
 * Each sweep starts at 27 C, where the replay's operating points converge, and carries its solution
 * along: a fresh operating point at -20 C can lose source stepping on some dies.
-op
-* Check the point: repeat it with twice the transient fallback; a point found by iteration
-* or source stepping repeats exactly, a fallback only if it had settled
-let check0 = v(xip.xtop.na)
+option reltol=1e-4
+dc temp 27 $ortab_stop $ortab_step
+let last = length(v(vref)) - 1
+* Check the point as in the search: the sweep again in twice the steps
+let check0 = v(xip.xtop.na)[last]
 set check0 = "$&check0"
-let check1 = v(xip.xtop.nb)
+let check1 = v(xip.xtop.nb)[last]
 set check1 = "$&check1"
-let check2 = v(xip.xtop.ld2)
+let check2 = v(xip.xtop.ld2)[last]
 set check2 = "$&check2"
-let check3 = v(vref)
+let check3 = v(vref)[last]
 set check3 = "$&check3"
 optran 1 0 1 100n 400u 0
-op
-let drift = (abs(v(xip.xtop.na) - $check0) + abs(v(xip.xtop.nb) - $check1) + abs(v(xip.xtop.ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+dc temp 27 $ortab_fine_stop $ortab_fine
+optran 1 0 1 100n 200u 0
+option reltol=1e-3
+let last = length(v(vref)) - 1
+let drift = (abs(v(xip.xtop.na)[last] - $check0) + abs(v(xip.xtop.nb)[last] - $check1) + abs(v(xip.xtop.ld2)[last] - $check2) + abs(v(vref)[last] - $check3)) * 1e6
 let worst = $op_drift
 let worst = (worst + drift + abs(worst - drift)) / 2
 set op_drift = "$&worst"
-optran 1 0 1 100n 200u 0
 dc temp 27 -20 -4.7
 set wr_singlescale
 wrdata tc_cold.txt v(vref)

@@ -17,24 +17,27 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vp1 dc = $&level
   let level = ($code - 2 * floor($code / 2)) * $ortab_hi
   alter vp0 dc = $&level
-  op
-  * Check the point: repeat it with twice the transient fallback; a point found by iteration
-  * or source stepping repeats exactly, a fallback only if it had settled
-  let check0 = v(xip.xtop.na)
+  option reltol=1e-4
+  dc temp 27 $ortab_stop $ortab_step
+  let last = length(v(vref)) - 1
+  * Check the point as in the search: the sweep again in twice the steps
+  let check0 = v(xip.xtop.na)[last]
   set check0 = "$&check0"
-  let check1 = v(xip.xtop.nb)
+  let check1 = v(xip.xtop.nb)[last]
   set check1 = "$&check1"
-  let check2 = v(xip.xtop.ld2)
+  let check2 = v(xip.xtop.ld2)[last]
   set check2 = "$&check2"
-  let check3 = v(vref)
+  let check3 = v(vref)[last]
   set check3 = "$&check3"
   optran 1 0 1 100n 400u 0
-  op
-  let drift = (abs(v(xip.xtop.na) - $check0) + abs(v(xip.xtop.nb) - $check1) + abs(v(xip.xtop.ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
+  dc temp 27 $ortab_fine_stop $ortab_fine
+  optran 1 0 1 100n 200u 0
+  option reltol=1e-3
+  let last = length(v(vref)) - 1
+  let drift = (abs(v(xip.xtop.na)[last] - $check0) + abs(v(xip.xtop.nb)[last] - $check1) + abs(v(xip.xtop.ld2)[last] - $check2) + abs(v(vref)[last] - $check3)) * 1e6
   let worst = $op_drift
   let worst = (worst + drift + abs(worst - drift)) / 2
   set op_drift = "$&worst"
-  optran 1 0 1 100n 200u 0
   dc temp 27 -20 -4.7
   let cold_max = vecmax(v(vref))
   let cold_min = vecmin(v(vref))
