@@ -365,3 +365,31 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - The dummies are tied to vss (doc/failures.md).
      - ``corestab`` in ``signoff/ortab_core.toml``: phase margin 94.9 to 97.0 deg and
        ``op_drift_uv`` 0.8 to 11.5 uV at the three corners, CI run of commit ef11bcc.
+   * - H2
+     - At sf, -20 C, 1.08 V with fast passives the first operating point of every DC bench failed
+       source stepping and its 200 us fallback stopped with "timestep too small", so noise, tc,
+       line, headroom, cal and zout gave no figure there, and the crossings page, which read
+       values.csv alone, left those rows blank at all 19 crossings. At ff, -20 C, 1.32 V with fast
+       passives ``wake`` refused its own start (1.31 uA of supply against 5 % of 23.7 uA running),
+       and ``op_drift_cal`` judged the nominal die alone.
+     - major
+     - Every point of the calibration replay and of the DC benches after it is the end of a
+       temperature sweep from the running state at 27 C to the corner's temperature in ten steps,
+       checked against the same sweep in twenty steps at reltol 1e-4 (``op_drift_uv``);
+       ``noise`` and ``zout`` check the operating point that their analysis finds afresh against
+       the sweep's end (doc/failures.md). ``wake`` judges its start by the core's current, the
+       drop across R2, against its running value. ``op_drift_cal_samples`` and
+       ``op_drift_tc_samples`` judge every sample. ``crossings/report.py`` gives each row's figure
+       at every crossing from signoff's values or the run's own log and names the crossings
+       without one; the crossings gain ff at -20 C and 1.32 V with fast passives.
+     - ``signoff sim crossings/ortab_crossings.toml BENCH --corner sf_cold_rbcs`` on the drawn
+       core: noise 66.57 uVrms, tc 85.88 ppm/C, line 0.254 mV/V, lowest supply 0.726 V, residual
+       0.036 mV, Zout 65.82 kOhm, largest load 15.18 nA, ``op_drift_uv`` 2.98 uV in each; before,
+       ``noise`` stopped with "timestep too small". At tt (``signoff/ortab.toml``) every figure as
+       before (noise 74.405 uVrms, tc 65.036 ppm/C, residual 0.059478 mV, Zout 66.32 kOhm, line
+       0.2143 then 0.2125 mV/V), ``op_drift_uv`` 8.68 then 1.33 uV. ``wake`` at
+       ff_cold_rbcs_1v32: 10.46 us, the core at 0.26 % of its running current at the start.
+       ``cal`` with 30 samples at ss_cold: 29 converge (worst residual 0.102 mV, calibrated Vref
+       sigma 1.36 mV, ``op_drift_uv`` 3.8 uV at most); sample 24 still stops at the 27 C start of
+       one decision, so ``crossing_cal_ss_cold`` stays pending. ``tests/test_crossings_report.py``;
+       ``core_share_pct`` in ``tests/test_measure.py``.

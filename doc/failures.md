@@ -251,3 +251,20 @@ function as ac1.v"): ngspice numbers plots across analyses, so the AC plots were
 ac2. Each deck now keeps the name of each AC plot as it is made. In the same merge the core's own
 loop bench lost its loop-gain figure, which read stab_run.txt by name; it now reads the file of the
 loop that was run (`signoff run signoff/ortab_core.toml`, phase margin 94.9 to 97.0 deg).
+
+## Operating points by continuation
+
+At sf, -20 C, 1.08 V with fast passives, a fresh operating point of one CAL decision of the
+replay (the fourth of six, nominal die) lost source stepping, and the 200 us transient fallback
+stopped with "timestep too small", which voided every bench that calibrates first. A fresh `op`
+starts from zero however close the last solution is: direct iteration did not converge even from
+the point just found, so a repeated `op` goes to source stepping each time. A DC sweep, though,
+starts each step from the last solution. Each point is now the end of a temperature sweep from
+27 C, where source stepping finds the running state, to the corner's temperature in ten steps, and
+the same sweep in twenty steps must end on the same point. At the default reltol of 1e-3 the two
+ends differed by up to 144 uV, nearly all of it on `ld2`, the open-loop output in CAL; at reltol
+1e-4 they agree to 3 uV. AC and noise analyses still find their operating point afresh, so `noise`
+and `zout` compare it with the continuation's end (within 3 uV at sf_cold_rbcs).
+The start of each sweep at 27 C is still a fresh operating point: with 30 samples at ss_cold, 16
+dies took the transient fallback there on some decision (28 before), and on sample 24 it stopped
+with "timestep too small" at the fourth decision, so that case stays on the pending list.
