@@ -6,17 +6,17 @@
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 
 * DTMOST array, gate = drain = n-well at vss
-* unit 16 x 5u/1u: long L keeps the ideality flat, 80 um2 keeps sigma(Vt) near 0.25 mV
-xd1 vss vss na vss sg13_lv_pmos w=80u l=1u ng=16
+* unit 8 x 10u/1u: long L keeps the ideality flat, 80 um2 keeps sigma(Vt) near 0.25 mV
+xd1 vss vss na vss sg13_lv_pmos w=80u l=1u ng=8
 * D2: N = 8 units, repeated so that each draws its own mismatch
-xd2a vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=16
-xd2b vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=16
-xd2c vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=16
-xd2d vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=16
-xd2e vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=16
-xd2f vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=16
-xd2g vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=16
-xd2h vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=16
+xd2a vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=8
+xd2b vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=8
+xd2c vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=8
+xd2d vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=8
+xd2e vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=8
+xd2f vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=8
+xd2g vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=8
+xd2h vss vss nd2 vss sg13_lv_pmos w=80u l=1u ng=8
 
 * R1 and R2 with the 32 PTAT taps
 xr na nb nd2 vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
@@ -57,8 +57,8 @@ xmbp vbp vbp vdd vdd sg13_lv_pmos w=3.2u l=4u ng=1
 xmt tail vg vdd vdd sg13_lv_pmos w=21.6u l=6u ng=3
 * 60u/6u (360 um2) in weak inversion: gm/I high; the area holds their flicker noise and
 * sigma(Vt) near 0.12 mV per device; W/L as before, so gm and the trim step do not move
-xm1 ld1 na tail tail sg13_lv_pmos w=60u l=6u ng=12
-xm2 ld2 inp tail tail sg13_lv_pmos w=60u l=6u ng=12
+xm1 ld1 na tail tail sg13_lv_pmos w=60u l=6u ng=6
+xm2 ld2 inp tail tail sg13_lv_pmos w=60u l=6u ng=6
 * loads 4u/10u (40 um2): Vov near 0.17 V keeps gm_load/gm_in near 0.35
 xm3 ld1 ld1 vss vss sg13_lv_nmos w=4u l=10u ng=1
 xm4 ld2 ld1 vss vss sg13_lv_nmos w=4u l=10u ng=1

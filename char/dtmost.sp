@@ -5,7 +5,7 @@
 
 * One unit: source = anode, gate = drain = n-well at 0 V (the core's D1)
 vd anode 0 dc 0
-xd 0 0 anode 0 sg13_lv_pmos w=80u l=1u ng=16
+xd 0 0 anode 0 sg13_lv_pmos w=80u l=1u ng=8
 
 .control
 set appendwrite

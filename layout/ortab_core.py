@@ -293,6 +293,10 @@ class Core:
                 raise SystemExit(f"no free track for {net} at y {y:.2f} between x {x1:.2f} and {x2:.2f}"
                                  f" to {bus:.2f}: {blocking[:6]}")
             chosen = snap(chosen)
+            # Reuse the exact x of a vertical of the same net that the free test let through, so
+            # that their vias do not merge into one oversized cut
+            chosen = next((snap((o[0] + o[2]) / 2) for o in self.obstacles
+                           if o[4] == net and abs((o[0] + o[2]) / 2 - chosen) < 0.011), chosen)
             self.vertical(chosen, y, bus, net, lower)
             self.landings.setdefault((channel, net), []).append(chosen)
 
@@ -435,7 +439,8 @@ def input_pair(core, devices, x0, y0):
     well = 1.6
     x = x0 + ring + well
     rows = []
-    y = y0 + ring + well + 1.2
+    # Room under the first row for the well's lower tie strip
+    y = y0 + ring + well + 2.0
     top = y
     for first, second in ((a, b), (b, a)):
         units = [unit("pmos", finger, length, "tail", first["d"], first["g"], ng=int(half), alone_g=True),
@@ -449,11 +454,15 @@ def input_pair(core, devices, x0, y0):
         if net in channel and x1 >= x - 3 and yy > y0:
             core.terminals[index] = (net, channel[net], x1, x2, yy, lower)
 
-    # Well around the pair, tied to the tail at its top
+    # Well around the pair, tied to the tail along its top and bottom
+    # Two 10 um rows put the lower row's middle past LU.a's 20 um from a top strip alone, so a
+    # second strip runs under it, joined to the top one by Metal1 on the right
     right = max(r for _, r in rows)
     wx1, wy1, wx2, wy2 = x - 1.4, y0 + ring + 0.4, right + 1.4, top + 2.6
     core.box("NWell", wx1, wy1, wx2, wy2)
     core.ntap_strip(wx1 + 0.4, wy2 - 1.4, wx2 - 0.4)
+    core.ntap_strip(wx1 + 0.4, wy1 + 0.4, wx2 - 0.4)
+    core.box("Metal1", wx2 - 1.0, wy1 + 0.5, wx2 - 0.48, wy2 - 0.5)
     cx, cy = (wx1 + wx2) / 2, wy2 - 0.9
     for offset in (-4, 0, 4):
         core.via(cx + offset, cy, 1, 2)
@@ -477,7 +486,9 @@ def dtmost_array(core, devices, x0, y0):
     ring = 2.0
     well = 3.0
     x = x0 + ring + well
-    y = y0 + ring + well + 1.2
+    # Rows packed tight: with 10 um fingers the middle of D1 must stay within LU.a's 20 um of
+    # the well ties above and below the array
+    y = y0 + ring + well + 0.4
     right = x
     top = y
     for anodes in (("nd2", "nd2", "nd2"), ("nd2", "na", "nd2"), ("nd2", "nd2", "nd2")):
@@ -485,8 +496,8 @@ def dtmost_array(core, devices, x0, y0):
         units = [dummy] + [unit("pmos", finger, length, anode, "vss", "vss", ng=ng, alone_s=True) for anode in anodes]
         units.append(dict(dummy))
         placed, right = core.mos_row(units, x, y, 2.0, "top")
-        top = y + finger + 1.0
-        y = y + finger + 3.4
+        top = y + finger + 0.6
+        y = y + finger + 2.8
     # One n-well at vss round the array, tied all round, and a substrate ring outside
     wx1, wy1, wx2, wy2 = x - well, y0 + ring + 0.6, right + well, top + well - 0.6
     core.box("NWell", wx1, wy1, wx2, wy2)
