@@ -1,50 +1,107 @@
-"""The calibration transient at the three corners: every decision right and inside its window.
+"""The calibration transient's judge on logs of known answer."""
 
-A case at code c or c + 1 whose DC margin is under a quarter of the step between them is too close
-to the threshold for the 2 us window to be held to the DC replay's sign (design review R11); a wrong
-decision there is printed as a listed miss and does not fail the test.
-"""
-
-import re
 import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import caltran  # noqa: E402
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
-def test_decisions_are_right_and_in_time(corner):
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is needed for this test")
-    print(f"running signoff sim signoff/ortab.toml caltran --corner {corner}")
-    done = subprocess.run(["signoff", "sim", "signoff/ortab.toml", "caltran", "--corner", corner],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    log = ROOT / "build/signoff/ortab.sim.caltran/spec/caltran" / corner / "run.log"
-    figures = {name: float(value) for name, value in
-               re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.e]+)\s*$", log.read_text(), re.MULTILINE)}
-    shown = ("trim_code", "wrong_decisions", "s2in_ld1_mv", "ld1_at_c", "s2in_at_c", "ld2_at_c",
-             "ld1_at_c1", "s2in_at_c1", "ld2_at_c1")
-    print(", ".join(f"{name} = {figures[name]:.5g}" for name in shown if name in figures))
-    decisions = {name: value for name, value in figures.items() if name.startswith("decision_us_at_")}
-    print(", ".join(f"{name} = {value:.3g}" for name, value in sorted(decisions.items())))
-    step = abs(figures["margin_c_mv"] - figures["margin_c1_mv"])
-    margins = {"wrong_up_75": None, "wrong_dn_85": None, "wrong_up_05": figures["margin_c_mv"],
-               "wrong_dn_05": figures["margin_c1_mv"], "wrong_up_05b": figures["margin_c_mv"]}
-    print(f"margin_c_mv = {figures['margin_c_mv']:.4g}, margin_c1_mv = {figures['margin_c1_mv']:.4g}")
-    judged = []
-    for case, margin in margins.items():
-        marginal = margin is not None and abs(margin) < step / 4
-        if marginal and figures[case]:
-            print(f"listed miss: {case} at {margin:.3g} mV from the threshold, under a quarter step of {step:.3g} mV")
-        elif not marginal:
-            judged.append(figures[case])
-    assert sum(judged) == 0
-    assert figures["wrong_decisions"] == sum(figures[case] for case in margins)
-    assert len(decisions) == 5
-    # The comparator is read 2 us after the equaliser lets go
-    assert max(decisions.values()) < 2.0
-    assert abs(figures["s2in_ld1_mv"]) <= 10
+def judged(name):
+    print(f"judging {name}")
+    return caltran.judge(caltran.read_figures(CASES / name, caltran.NEEDED))
+
+
+def edited(tmp_path, name, changes):
+    """A copy of a case log with some figures given new values."""
+    lines = []
+    for line in (CASES / name).read_text().splitlines():
+        figure = line.split("=")[0].strip()
+        lines.append(f"{figure} = {changes[figure]}" if figure in changes else line)
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_right_decisions_give_zero_and_the_slowest_time():
+    wrong, slowest, misses = judged("caltran_right.log")
+    assert (wrong, misses) == (0, [])
+    assert slowest == pytest.approx(1.62)
+
+
+def test_slowest_decision_is_found_in_either_order(tmp_path):
+    path = edited(tmp_path, "caltran_right.log", {"decision_us_at_40": "0.02", "decision_us_at_80": "1.62"})
+    assert caltran.judge(caltran.read_figures(path, caltran.NEEDED))[1] == pytest.approx(1.62)
+
+
+def test_case_within_a_quarter_step_is_a_listed_miss():
+    # margin 0.03 mV of a 0.15 mV step: inside a quarter step (0.0375), outside an eighth
+    wrong, slowest, misses = judged("caltran_listed_miss.log")
+    assert wrong == 0
+    assert len(misses) == 1 and "wrong_up_05" in misses[0]
+
+
+def test_wrong_decisions_outside_the_band_count():
+    # wrong_dn_85 has no margin, wrong_up_05b lies 0.06 mV out on a 0.18 mV step: outside a
+    # quarter step (0.045), inside half of one
+    wrong, slowest, misses = judged("caltran_wrong.log")
+    assert (wrong, misses) == (2, [])
+
+
+def test_margins_of_either_sign_give_the_same_band(tmp_path):
+    path = edited(tmp_path, "caltran_listed_miss.log", {"margin_c_mv": "-0.03", "margin_c1_mv": "0.12"})
+    wrong, slowest, misses = caltran.judge(caltran.read_figures(path, caltran.NEEDED))
+    assert wrong == 0 and len(misses) == 1
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(caltran.JudgeError, match="not finite"):
+        judged("caltran_garbled.log")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"wrong_decisions": "0"}, "not the sum"),
+    ({"wrong_up_75": "2"}, "no flag"),
+    ({"decision_us_at_50": "-1"}, "negative"),
+    ({"margin_c1_mv": "0.06"}, "equal"),
+    ({"margin_c_mv": "4.2.1"}, "not a number"),
+])
+def test_inconsistent_log_fails(tmp_path, changes, message):
+    path = edited(tmp_path, "caltran_wrong.log", changes)
+    with pytest.raises(caltran.JudgeError, match=message):
+        caltran.judge(caltran.read_figures(path, caltran.NEEDED))
+
+
+def test_missing_figure_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(line for line in (CASES / "caltran_right.log").read_text().splitlines()
+                              if not line.startswith("decision_us_at_60")) + "\n")
+    with pytest.raises(caltran.JudgeError, match="decision_us_at_60"):
+        caltran.read_figures(path, caltran.NEEDED)
+
+
+def test_figure_printed_twice_with_two_values_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text((CASES / "caltran_right.log").read_text() + "wrong_up_75 = 1.000000e+00\n")
+    with pytest.raises(caltran.JudgeError, match="printed with 2 values"):
+        caltran.read_figures(path, caltran.NEEDED)
+
+
+def test_missing_log_fails_the_run(tmp_path, capsys):
+    assert caltran.main([str(tmp_path)]) == 1
+    assert "Error" in capsys.readouterr().out
+
+
+def test_run_prints_the_judged_figures(tmp_path, capsys):
+    shutil.copy(CASES / "caltran_listed_miss.log", tmp_path / "run.log")
+    assert caltran.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "listed miss: wrong_up_05" in out
+    assert "judged_wrong_decisions = 0" in out
+    assert "decision_max_us = 1.62" in out
