@@ -12,7 +12,8 @@ from rundeck import IP, ROOT, Setting, check_running, deck, printed, run, runnin
 RAMP = 10e-6
 CLOCK_START = 12e-6
 RESET_RELEASE = 15e-6
-STOP = 200e-6
+# Ready rises near 136 us, and idd is averaged from 20 us after it to the stop
+STOP = 170e-6
 LIBRARY = ROOT / "build/logic/ortab_cal_cosim.so"
 OUTPUTS = ["ready", "sl_en", "eq", "cal", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
 PORTS = {"ready": "lready", "sl_en": "lsl_en", "eq": "leq", "cal": "lcal",
