@@ -37,9 +37,11 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - An equaliser shorts ``ld1`` and ``ld2`` in the first cycle of every bit (``eq``), 4 cycles
        a bit.
      - ``caltran`` steps the code from -8.5 to +7.5 LSB and to +LSB/2 and -LSB/2 about the DC
-       threshold; ``tests/test_caltran.py`` runs it at tt, ss_cold and ff_hot in CI. No wrong
-       decision at any corner; the latest decision came 0.71 us (tt), 0.58 us (ss_cold) and
-       0.53 us (ff_hot) after the equaliser let go, of a 2 us window. Seed 3 at tt has a raw
+       threshold, and the rows ``caltran_decisions``, ``caltran_decision_time`` and
+       ``caltran_s2in_ld1`` judge it at tt, ss_cold and ff_hot (``benches/caltran.py``). In
+       ``signoff run -j 2 signoff/ortab.toml`` on the packed core (commit 3cd2fac): no wrong
+       decision at any corner; the latest decision came 1.59 us (tt), 1.21 us (ss_cold) and
+       0.65 us (ff_hot) after the equaliser let go, of a 2 us window. Seed 3 at tt has a raw
        offset of -1.09 mV, 9 codes below mid-code, and ``whole`` lands on the replay's code 23.
        The logic's side is row L1.
    * - R3
@@ -365,3 +367,26 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - The dummies are tied to vss (doc/failures.md).
      - ``corestab`` in ``signoff/ortab_core.toml``: phase margin 94.9 to 97.0 deg and
        ``op_drift_uv`` 0.8 to 11.5 uV at the three corners, CI run of commit ef11bcc.
+   * - H1
+     - CI's cost: the landing CI took about 227 CPU-minutes, so a machine with 2 cores needs
+       114 minutes or more against CI's limit of 120. ``whole`` took 16 CPU-minutes a run on
+       the extracted core and runs 8 times; the swapped-MSB fault reran the 30 samples of
+       ``cal``; pytest repeated ``caltran`` at three corners and ``logic_cosim`` at tt.
+     - major
+     - The DTMOST units and the input pair are drawn in 10 um fingers at the same W and L, so
+       the extracted core holds 140 MOS instead of 224 (``signoff/ortab_core.toml`` passes with
+       its layout fault caught). ``whole`` stops at 170 us, 34 us after ready. ``caltran`` and
+       ``logic_cosim`` are judged by rows of ``signoff/ortab.toml``, and pytest checks only the
+       caltran judge, on logs of known answer. The swapped-MSB fault is aimed at
+       ``model_agreement``: on the packed core the one-sided trim range it leaves still lands
+       every one of the 30 samples of ``cal`` within 1 mV (worst 0.956 mV, sample 24), while
+       ``model`` gives 48.8 mV at tt with it. The inverted start-up pull-down is aimed at
+       ``model_agreement`` too (70.0 mV at tt, 49.2 mV at ff_hot with it): at ff_hot it leaves
+       ``wake`` no running state to start from, so ``wake_end`` gave no value there.
+     - ``signoff sim signoff/ortab.toml whole --corner tt --samples 0``: 6.87 CPU-minutes with
+       the stop at 200 us, 6.03 at 170 us, both with code 31, Vref 0.45013 V at the end, ready
+       at 136 us, 24.06 uA and a residual of 0.05981 mV. ``caltran`` at tt: 0.70 CPU-minutes,
+       0.95 before the fingers (commit bf7f06f). ``signoff run -j 2 signoff/ortab.toml`` on
+       commit 3cd2fac (stop still at 200 us): 78 minutes, 146.6 CPU-minutes, every row met;
+       ``whole`` took 60.8 of them in 8 runs, and the faults check failed on the start-up fault
+       at ff_hot, as above. Still open: the total stays above 120 CPU-minutes.
