@@ -389,4 +389,6 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        0.95 before the fingers (commit bf7f06f). ``signoff run -j 2 signoff/ortab.toml`` on
        commit 3cd2fac (stop still at 200 us): 78 minutes, 146.6 CPU-minutes, every row met;
        ``whole`` took 60.8 of them in 8 runs, and the faults check failed on the start-up fault
-       at ff_hot, as above. Still open: the total stays above 120 CPU-minutes.
+       at ff_hot, as above. With the faults as now aimed, ``model`` on copies with each patch
+       gives 45.6 to 46.1 mV (PTAT decoder), 47.3 to 50.1 mV (MSB) and 63.2 to 70.0 mV
+       (start-up) at the three corners. Still open: the total stays above 120 CPU-minutes.
