@@ -10,6 +10,9 @@ from measure import MeasureError, core_share_pct, end_error_pct, read_columns, s
 from rundeck import IP, Setting, check_running, deck, held_code, printed, run, running_state, static_inputs  # noqa: E402
 
 WINDOW = 60e-6
+# The largest time step. 6 ns gives the wake time of 3 ns within 0.02 us in 60 % of its CPU time;
+# 20 ns lost the step at the core's turn-on ("timestep too small")
+STEP = 6e-9
 DEAD_FRACTION = 0.05
 
 # The core's branch current, as the drop from vref's tap to na on R2 (as in the release bench); the
@@ -32,7 +35,7 @@ def transient_body(setting, code):
         "* The operating point holds vg at vdd, so the sources carry no current; the transient lets go",
         f".ic v(xip.xtop.vg)={setting.vdd}",
         ".control",
-        f"tran {WINDOW / 20000:.4g} {WINDOW:.4g}",
+        f"tran {STEP:.4g} {WINDOW:.4g}",
         "set wr_singlescale",
         "wrdata wake_tran.txt v(vref) i(vdd) v(xip.xtop.na)",
         ".endc",

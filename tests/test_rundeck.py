@@ -74,7 +74,9 @@ def test_static_inputs_and_held_code():
         rundeck.held_code(rundeck.Setting(environment | {"SIGNOFF_TRIM": "64"}))
 
 
-def test_progress_from_a_trace_every_five_microseconds(capsys):
+def test_progress_from_a_trace_every_five_microseconds(capsys, monkeypatch):
+    # The trace was recorded from a run that stopped at 200 us
+    monkeypatch.setattr(whole, "STOP", 200e-6)
     progress = whole.Progress(1.2)
     lines = TRACE.read_text().splitlines(keepends=True)
     kept = [line for line in lines if not progress(line)]
@@ -100,7 +102,7 @@ def test_progress_phase_and_code_at_another_supply(capsys):
     block = ["\tExecution trace", "time: 1.2e-04", "lcal: 0.5", "ready: 0.6",
              "lt5: 0.6", "lt4: 0.5", "lt3: 0", "lt2: 1.08", "lt1: 0", "lt0: 0.55"]
     assert all(progress(line) for line in block)
-    assert capsys.readouterr().out.strip() == "whole: 120.0 us of 200 us, READY  trim 100101"
+    assert capsys.readouterr().out.strip() == "whole: 120.0 us of 170 us, READY  trim 100101"
     progress = whole.Progress(1.08)
     assert all(progress(line.replace("ready: 0.6", "ready: 0.5")) for line in block)
     assert "WAIT" in capsys.readouterr().out
@@ -116,7 +118,7 @@ def test_trace_lines_of_the_deck():
                                                   "SIGNOFF_VDD": "1.2"}))
     lines = body.splitlines()
     trace = lines.index("trace v(lcal) v(ready) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)")
-    assert lines[trace + 1] == "tran 10n 0.0002 0 50n"
+    assert lines[trace + 1] == "tran 10n 0.00017 0 50n"
     assert not any(line.startswith(("stop", "resume")) for line in lines)
     saved = next(line for line in lines if line.startswith("save ")).split()
     assert all(f"v({node})" in saved for node in whole.TRACED)
