@@ -10,7 +10,7 @@ from measure import MeasureError, core_share_pct, end_error_pct, read_columns, s
 from rundeck import IP, Setting, check_running, deck, held_code, printed, run, running_state, static_inputs  # noqa: E402
 
 WINDOW = 60e-6
-# The largest time step. 6 ns gives the wake time of 3 ns within 0.02 us in 60 % of its CPU time;
+# The largest time step. 6 ns gives the wake time of 3 ns within 0.05 us in 60 % of its CPU time;
 # 20 ns lost the step at the core's turn-on ("timestep too small")
 STEP = 6e-9
 DEAD_FRACTION = 0.05

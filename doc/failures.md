@@ -268,3 +268,41 @@ and `zout` compare it with the continuation's end (within 3 uV at sf_cold_rbcs).
 The start of each sweep at 27 C is still a fresh operating point: with 30 samples at ss_cold, 16
 dies took the transient fallback there on some decision (28 before), and on sample 24 it stopped
 with "timestep too small" at the fourth decision, so that case stays on the pending list.
+
+## Benches stopped on wall time
+
+`benches/rundeck.py` stopped ngspice after 20 minutes of wall time (40 for `whole`). A clean clone
+of commit bf7f06f, run beside other work at a load near 13 on 8 cores, saw the transient of `wake`
+pass 20 minutes at every corner, so `wake` and `wake_end` gave no value, the start-up fault was
+refused as catching nothing, and CI ended SIGNOFF FAIL. The same deck had always finished on an
+idle machine. No bench or test sets a wall-clock limit now; signoff's own time-out covers a bench,
+and a deck stops a run only by count.
+
+## Faults that missed on the packed core
+
+With the DTMOST units and the input pair in 10 um fingers, two planted faults no longer failed the
+rows they were aimed at. The swapped trim MSB leaves a trim range that is one-sided but still
+wide, so the calibration lands every die near its null anyway: on the 30 samples of `cal` the
+worst residual was 0.956 mV, under the 1 mV limit. The inverted start-up pull-down, at ff_hot,
+leaves `wake` no running state to start from (Vref 0.70 V, 66 uA), and a bench that stops with an
+error is no catch. Both faults, and the PTAT decoder fault before them, are now aimed at
+`model_agreement`, which they miss by 45 to 70 mV at every corner. The trim-range figure takes
+the size of each side of the range and not its direction, which is why it did not see the swapped
+MSB; that is recorded in the review table and left as it is.
+
+## A coarser time step for wake
+
+To cut the CPU time of `wake`, its transient was given a largest step of 20 ns instead of the
+3 ns that its print step set. At tt the run stopped at 7.1 us, as the core turned on, with
+"timestep too small" on a node of the extracted R2 array. A step of 6 ns ran at tt, ss_cold and
+ff_hot with wake times within 0.05 us of the 3 ns run, in 60 % of its CPU time, and is kept.
+
+## KLU on every bench
+
+ngspice's KLU solver (`.options klu`) ran the first 30 us of the `whole` deck at tt in 22 s of CPU
+against 56 s, with Vref, the supply current, na and nb within 8 nV of the default solver at every
+saved point. Put into every deck at once, it broke two benches: `noise` stopped with "Noise
+simulation is not (yet) supported with 'option KLU'", and the operating point of `wake`, with vg
+held at vdd, came from the transient fallback, which the bench refuses unchecked. `model` ran
+slower with it. KLU is kept in the `whole` transient alone, where the figures of the eight runs
+in CI matched the default solver's (design review H1).
