@@ -5,6 +5,7 @@ import csv
 import json
 import re
 import statistics
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -336,7 +337,10 @@ def elapsed():
         start, end = (int(path.read_text().split()[0]) for path in STAMPS)
     except (OSError, ValueError, IndexError):
         raise ReportError(f"{STAMPS[0]} and {STAMPS[1]} must hold the run's start and end; run make crossings") from None
-    return f"{(end - start) / 60:.0f} minutes with -j 3, beside CI and other runs,"
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if commit.returncode != 0 or not commit.stdout.strip():
+        raise ReportError("git could not name the commit that was run")
+    return f"{(end - start) / 60:.0f} minutes with -j 3 on commit {commit.stdout.strip()}, beside CI and other runs,"
 
 
 def main():
