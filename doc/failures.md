@@ -285,8 +285,9 @@ rows they were aimed at. The swapped trim MSB leaves a trim range that is one-si
 wide, so the calibration lands every die near its null anyway: on the 30 samples of `cal` the
 worst residual was 0.956 mV, under the 1 mV limit. The inverted start-up pull-down, at ff_hot,
 leaves `wake` no running state to start from (Vref 0.70 V, 66 uA), and a bench that stops with an
-error is no catch. Both faults, and the PTAT decoder fault before them, are now aimed at
-`model_agreement`, which they miss by 45 to 70 mV at every corner. The trim-range figure takes
+error is no catch. Both faults, and the PTAT decoder fault before them, now miss the model's agreement with the
+transistors by 45 to 70 mV at every corner, and are aimed at its row at typical alone
+(`model_agreement_tt`), so that each fault reruns one `model` run instead of three. The trim-range figure takes
 the size of each side of the range and not its direction, which is why it did not see the swapped
 MSB; that is recorded in the review table and left as it is.
 
