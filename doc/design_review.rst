@@ -4,7 +4,9 @@ ORTAB design review
 The plan was reviewed before any design work (R1 to R12), and a second reading of the plan and
 the specification added S1 and S2. A review of the first cut, with the nominal die run at
 crossings of the ranges, added V1 to V6. L1 to L3 record the calibration logic's own checks of
-R2 and R9 and its planted fault. Each row gives the failing case, its severity, the fix or the
+R2 and R9 and its planted fault, M1 to M3 the model's, and P1 and P2 the drawn core's. H0 to H2
+record what kept CI from landing on a small or busy machine and the crossings that gave no figure.
+Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it, with the figure that run gave. Unless a row
 says otherwise, figures are on the schematic, from the runs of ``signoff sim`` named in the row
 (one bench at one corner) or from the CI run of ``signoff run signoff/ortab.toml`` recorded in
@@ -82,7 +84,9 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        the zero-current state instead (``vg`` held at ``vdd`` by the operating point, then let
        go): 14.1 us at tt. The planted fault ``startup_pulldown_inverted.patch`` (pull-down gate
        on the wrong phase) leaves the core dead there and fails ``wake_end`` (82.7 % at tt, in a
-       trial run of the fault).
+       trial run of the fault). In CI it is aimed at ``model_agreement_tt`` instead (H1): the
+       pull-down also loads ``vg`` while the core runs and moves Vref off the model by 70.0 mV at
+       tt, while at ff_hot it leaves ``wake`` no running state to start from.
    * - R8
      - Branch errors reach ``vref`` through about 82 kOhm, and the noise budget left out D1/D2
        shot noise, R1 and the sources.
@@ -348,7 +352,7 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - record
      - Planted as ``tests/faults/ptatsel_bits_reversed.patch``. The model's tap equation and
        the whole IP then disagree by the 15 units of I R between the taps.
-     - The ``[[fault]]`` entry expects ``model_agreement`` to fail. ``model`` at tt on a copy
+     - The ``[[fault]]`` entry expects ``model_agreement_tt``, the model row at tt, to fail. ``model`` at tt on a copy
        with the patch applied: ``vref_err_mv`` 45.8 (0.47 without it).
 
    * - P1
@@ -367,6 +371,19 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - The dummies are tied to vss (doc/failures.md).
      - ``corestab`` in ``signoff/ortab_core.toml``: phase margin 94.9 to 97.0 deg and
        ``op_drift_uv`` 0.8 to 11.5 uV at the three corners, CI run of commit ef11bcc.
+   * - H0
+     - ``benches/rundeck.py`` stopped ngspice after 20 minutes of wall time (40 for ``whole``). A
+       clean clone of commit bf7f06f run beside other work (load near 13 on 8 cores) saw the
+       transient of ``wake`` pass 20 minutes at every corner, so ``wake`` and ``wake_end`` gave no
+       value, the start-up fault was refused as catching nothing, and CI ended SIGNOFF FAIL.
+     - blocker
+     - No bench or test sets a limit in seconds. A bench's ``minutes`` in ``signoff/ortab.toml`` is
+       the sign-off's own time-out, and a deck that must stop a run stops it by count (ngspice's
+       step and iteration limits, the fixed length of each transient fallback).
+     - ``grep`` of ``benches/`` and ``tests/`` for a time-out on ngspice finds none. ``.ci/run``
+       on a clean clone of commit a6c854c with an empty HOME, beside ``make crossings`` at -j 3
+       (load near 11 on 8 cores): SIGNOFF PASS for both configurations in 26.6 minutes, ``wake``
+       14.54 us (tt), 18.62 us (ss_cold) and 12.16 us (ff_hot), every fault caught.
    * - H1
      - CI's cost: the landing CI took about 227 CPU-minutes, so a machine with 2 cores needs
        114 minutes or more against CI's limit of 120. ``whole`` took 16 CPU-minutes a run on
@@ -375,23 +392,35 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - major
      - The DTMOST units and the input pair are drawn in 10 um fingers at the same W and L, so
        the extracted core holds 140 MOS instead of 224 (``signoff/ortab_core.toml`` passes with
-       its layout fault caught). ``whole`` stops at 170 us, 34 us after ready. ``caltran`` and
+       its layout fault caught). ``whole`` solves its transient with KLU and stops at 170 us,
+       34 us after ready; ``wake`` steps at 6 ns instead of 3 and ``startup`` at a ten-thousandth
+       of its run instead of a twenty-thousandth (doc/failures.md). ``caltran`` and
        ``logic_cosim`` are judged by rows of ``signoff/ortab.toml``, and pytest checks only the
        caltran judge, on logs of known answer. The swapped-MSB fault is aimed at
-       ``model_agreement``: on the packed core the one-sided trim range it leaves still lands
+       ``model_agreement_tt``, the model row at tt alone (a fault reruns its row at every corner
+       that the row names): on the packed core the one-sided trim range it leaves still lands
        every one of the 30 samples of ``cal`` within 1 mV (worst 0.956 mV, sample 24), while
-       ``model`` gives 48.8 mV at tt with it. The inverted start-up pull-down is aimed at
-       ``model_agreement`` too (70.0 mV at tt, 49.2 mV at ff_hot with it): at ff_hot it leaves
-       ``wake`` no running state to start from, so ``wake_end`` gave no value there.
-     - ``signoff sim signoff/ortab.toml whole --corner tt --samples 0``: 6.87 CPU-minutes with
-       the stop at 200 us, 6.03 at 170 us, both with code 31, Vref 0.45013 V at the end, ready
-       at 136 us, 24.06 uA and a residual of 0.05981 mV. ``caltran`` at tt: 0.70 CPU-minutes,
-       0.95 before the fingers (commit bf7f06f). ``signoff run -j 2 signoff/ortab.toml`` on
-       commit 3cd2fac (stop still at 200 us): 78 minutes, 146.6 CPU-minutes, every row met;
-       ``whole`` took 60.8 of them in 8 runs, and the faults check failed on the start-up fault
-       at ff_hot, as above. With the faults as now aimed, ``model`` on copies with each patch
-       gives 45.6 to 46.1 mV (PTAT decoder), 47.3 to 50.1 mV (MSB) and 63.2 to 70.0 mV
-       (start-up) at the three corners. Still open: the total stays above 120 CPU-minutes.
+       ``model`` gives 48.8 mV at tt with it. The trim-range figure takes the size of each side
+       and not its direction, which is why it missed the swap; it is left so. The inverted
+       start-up pull-down and the PTAT decoder fault are aimed at ``model_agreement_tt`` too; at
+       ff_hot the start-up fault leaves ``wake`` no running state to start from, so ``wake_end``
+       gave no value there.
+     - ``.ci/run`` on a clean clone of commit bd18bac with an empty HOME, the machine otherwise
+       nearly idle: SIGNOFF PASS for both configurations, 16.1 minutes of wall time on 8 cores and
+       98.9 CPU-minutes (about 55 minutes on 2 cores), against 146.6 for ``signoff run -j 2
+       signoff/ortab.toml`` alone on commit 3cd2fac and 129.9 for the whole of CI on commit
+       a6c854c, whose faults still reran ``model`` at three corners. Its table: ``whole`` 22.4
+       CPU-minutes in 8 runs (3.0 for the longest), ``cal`` 18.0 and ``tc`` 14.9 in 33 runs each,
+       ``wake`` 6.4, ``startup`` 6.4, each planted fault 0.8 or less. Every figure as in the run
+       of a6c854c; against the README's run of commit ef11bcc the packed core moves Vref at tt
+       from 0.44885 to 0.45013 V and the mismatch rows with it (calibrated sigma 1.3746 to
+       1.213 mV, worst residual 0.10775 to 0.09578 mV), and tc at ff_hot from 85.48 to 90.66
+       ppm/C; PM, GM, ready and the settling time are unchanged. ``whole`` alone at tt
+       (``signoff sim``): 6.87 CPU-minutes with the stop at 200 us, 6.03 at 170 us, 2.96 with KLU,
+       code 31, Vref 0.45013 V, residual 0.05981 mV and ready at 136 us in each; KLU at ss_cold
+       and ff_hot and on the five samples gave the same figures. ``wake`` at 6 ns: 14.54, 18.62
+       and 12.16 us against 14.56, 18.61 and 12.11 at 3 ns; ``startup`` at the coarser step:
+       3.590 us (tt) and 3.901 us (ff_hot) against 3.588 and 3.902.
    * - H2
      - At sf, -20 C, 1.08 V with fast passives the first operating point of every DC bench failed
        source stepping and its 200 us fallback stopped with "timestep too small", so noise, tc,
@@ -417,6 +446,15 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        0.2143 then 0.2125 mV/V), ``op_drift_uv`` 8.68 then 1.33 uV. ``wake`` at
        ff_cold_rbcs_1v32: 10.46 us, the core at 0.26 % of its running current at the start.
        ``cal`` with 30 samples at ss_cold: 29 converge (worst residual 0.102 mV, calibrated Vref
-       sigma 1.36 mV, ``op_drift_uv`` 3.8 uV at most); sample 24 still stops at the 27 C start of
-       one decision, so ``crossing_cal_ss_cold`` stays pending. ``tests/test_crossings_report.py``;
-       ``core_share_pct`` in ``tests/test_measure.py``.
+       sigma 1.36 mV, ``op_drift_uv`` 3.8 uV at most); sample 24 still stopped at the 27 C start
+       of one decision. These runs were on the core before its fingers were packed (H1). ``make
+       crossings`` on commit 9d98d59, the packed core (doc/crossings.md, 110 minutes at -j 3,
+       SIGNOFF PASS): every row has a figure at all 20 crossings and is met; sf_cold_rbcs gives
+       noise 66.78 uVrms, tc 90.84 ppm/C, line 0.258 mV/V, lowest supply 0.727 V, residual
+       0.036 mV, Zout 66.01 kOhm; ff_cold_rbcs_1v32 gives wake 10.48 us; all 30 samples of
+       ``cal`` converge at ss_cold (worst residual 0.099 mV) and at ff_hot (0.095 mV), and
+       ``op_drift_uv`` is 7.0 uV at most over the samples and 12.9 uV over the corners.
+       ``crossing_sf_cold_rbcs`` and ``crossing_cal_ss_cold`` have left the pending list. Its
+       ``wake`` and ``startup`` runs used that commit's finer time steps; the coarser steps of H1
+       were run at CI's three corners only.
+       ``tests/test_crossings_report.py``; ``core_share_pct`` in ``tests/test_measure.py``.

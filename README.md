@@ -2,7 +2,7 @@
 
 ORTAB is a sub-1 V bandgap reference IP for the readout ASIC of a particle-physics tracking
 detector, on IHP SG13G2 at 1.2 V. It gives a reference near 0.4 V into a 10 pF load from 1.08 to
-1.32 V and -20 to 85 C: 0.4488 V at tt, 27 C, drawing 24.0 uA (core drawn and extracted, the
+1.32 V and -20 to 85 C: 0.4501 V at tt, 27 C, drawing 24.1 uA (core drawn and extracted, the
 whole circuit in the CI run below). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives
 what you need to place it: pins, conditions, sequence, results, curves and output impedance.
 
@@ -40,9 +40,9 @@ cells.
 ## Results
 
 Every figure below comes from one run: `signoff run signoff/ortab.toml` in `.ci/run` on a clean
-clone of commit ef11bcc, 2026-12-25 (SIGNOFF PASS; CI took 50 minutes on 8 cores, with
-`make crossings` running beside it). The core is drawn and extracted (capacitance
-only) and the other blocks are schematics, with mismatch from the kit's statistical models: each
+clone of commit bd18bac, 2026-12-25 (SIGNOFF PASS; CI took 16 minutes of wall time on 8 cores and
+98.9 CPU-minutes, so a 2-core machine needs about 55 minutes). The core is drawn and extracted
+(capacitance only) and the other blocks are schematics, with mismatch from the kit's statistical models: each
 run's netlist holds `ortab_core, extracted by Magic`. signoff's own table, spec/table.md, labels
 these rows "met on the schematic", because the trim DAC, keeper, switches, slicer, start-up and
 tap select stay schematics. The corners are tt at 27 C and 1.2 V, ss_cold at -20 C and 1.08 V with
@@ -51,52 +51,65 @@ are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual op-amp input offset after calibration, magnitude, worst of 30 fixed-seed samples | at most 1 | 0.10775 | mV | tt sample 10 | 0.00093255 | 0.10775 | met, extracted core |
-| Vref sigma after calibration, 30 fixed-seed samples | at most 5 | 1.3746 | mV | tt, sigma of 30 samples | 1.3746 | 1.3746 | met, extracted core |
-| Vref sigma before calibration (reported, no limit) | no limit | 1.9981 | mV | tt, sigma of 30 samples | 1.9981 | 1.9981 | measured, extracted core (stretch) |
-| Output noise 100 Hz to 100 kHz by .noise after calibration, 10 pF load | at most 100 | 79.496 | uVrms | ff_hot | 69.355 | 79.496 | met, extracted core |
-| Temperature coefficient, box method over -20 to 85 C, default PTAT code | at most 200 | 85.482 | ppm/C | ff_hot | 52.113 | 85.482 | met, extracted core |
-| Line sensitivity over 1.08 to 1.32 V, magnitude | at most 5 | 0.52254 | mV/V | ff_hot | 0.2143 | 0.52254 | met, extracted core |
-| Lowest supply at which Vref stays within 1 mV of its value at 1.2 V | at most 1.08 | 0.80775 | V | ss_cold | 0.73225 | 0.80775 | met, extracted core |
-| Analog supply current after ready | at most 40 | 24.03 | uA | tt | 24.03 | 24.03 | met, extracted core |
+| Residual op-amp input offset after calibration, magnitude, worst of 30 fixed-seed samples | at most 1 | 0.095784 | mV | tt sample 1 | 0.0013854 | 0.095784 | met, extracted core |
+| Vref sigma after calibration, 30 fixed-seed samples | at most 5 | 1.213 | mV | tt, sigma of 30 samples | 1.213 | 1.213 | met, extracted core |
+| Vref sigma before calibration (reported, no limit) | no limit | 2.298 | mV | tt, sigma of 30 samples | 2.298 | 2.298 | measured, extracted core (stretch) |
+| Output noise 100 Hz to 100 kHz by .noise after calibration, 10 pF load | at most 100 | 79.699 | uVrms | ff_hot | 69.529 | 79.699 | met, extracted core |
+| Temperature coefficient, box method over -20 to 85 C, default PTAT code | at most 200 | 90.663 | ppm/C | ff_hot | 55.625 | 90.663 | met, extracted core |
+| Line sensitivity over 1.08 to 1.32 V, magnitude | at most 5 | 0.52917 | mV/V | ff_hot | 0.21667 | 0.52917 | met, extracted core |
+| Lowest supply at which Vref stays within 1 mV of its value at 1.2 V | at most 1.08 | 0.80975 | V | ss_cold | 0.73425 | 0.80975 | met, extracted core |
+| Analog supply current after ready | at most 40 | 24.06 | uA | tt | 24.06 | 24.06 | met, extracted core |
 | Vref within 1% of its final value, from the start of the supply ramp | at most 300 | 13.31 | us | tt | 12.95 | 13.31 | met, extracted core |
 | Ready flag rises, from the start of the supply ramp | at most 300 | 136 | us | tt | 136 | 136 | met, extracted core |
-| Whole circuit at typical, 5 fixed-seed samples: op-amp input error after ready, magnitude | at most 1 | 0.04685 | mV | tt sample 5 | 0.01308 | 0.04685 | met, extracted core |
-| Whole circuit at every corner: op-amp input error after ready, magnitude | at most 1 | 0.05931 | mV | tt | 0.02247 | 0.05931 | met, extracted core |
-| Phase margin of the reference loop, 10 pF load | at least 45 | 94.32 | deg | ss_cold | 94.32 | 95.79 | met, extracted core |
-| Gain margin of the reference loop, 10 pF load | at least 10 | 12.76 | dB | ff_hot | 12.76 | 15.1 | met, extracted core |
-| Phase margin of the calibration keeper loop, which holds the core while the op-amp is measured | at least 45 | 96.72 | deg | ss_cold | 96.72 | 97.51 | met, extracted core |
-| Core with its start-up circuit: Vref within 1% of final, from the end of a 1 us or 1 ms supply ramp | at most 40 | 3.899 | us | ff_hot tramp=1e-06 | 0 | 3.899 | met, extracted core |
-| Untrimmed op-amp input offset sigma (reported; the goal below uses it) | no limit | 0.47408 | mV | tt, sigma of 30 samples | 0.47408 | 0.47408 | measured, extracted core (stretch) |
-| Smaller side of the trim range, input-referred, worst of 30 samples (the goal below uses it) | at least 0 | 4.0434 | mV | tt sample 10 | 4.0434 | 4.2605 | met, extracted core (stretch) |
-| Real-number model against the transistors on Vref, worst over temperature and trim code | at most 2 | 0.5563 | mV | ss_cold | 0.3876 | 0.5563 | met, model against the extracted core |
+| Whole circuit at typical, 5 fixed-seed samples: op-amp input error after ready, magnitude | at most 1 | 0.09596 | mV | tt sample 1 | 0.008892 | 0.09596 | met, extracted core |
+| Whole circuit at every corner: op-amp input error after ready, magnitude | at most 1 | 0.05981 | mV | tt | 0.02501 | 0.05981 | met, extracted core |
+| Phase margin of the reference loop, 10 pF load | at least 45 | 94.32 | deg | ss_cold | 94.32 | 95.83 | met, extracted core |
+| Gain margin of the reference loop, 10 pF load | at least 10 | 12.76 | dB | ff_hot | 12.76 | 15.12 | met, extracted core |
+| Phase margin of the calibration keeper loop, which holds the core while the op-amp is measured | at least 45 | 96.74 | deg | ss_cold | 96.74 | 97.53 | met, extracted core |
+| Core with its start-up circuit: Vref within 1% of final, from the end of a 1 us or 1 ms supply ramp | at most 40 | 3.901 | us | ff_hot tramp=1e-06 | 0 | 3.901 | met, extracted core |
+| Untrimmed op-amp input offset sigma (reported; the goal below uses it) | no limit | 0.49973 | mV | tt, sigma of 30 samples | 0.49973 | 0.49973 | measured, extracted core (stretch) |
+| Smaller side of the trim range, input-referred, worst of 30 samples (the goal below uses it) | at least 0 | 4.0549 | mV | tt sample 23 | 4.0549 | 4.2871 | met, extracted core (stretch) |
+| Real-number model against the transistors on Vref, worst over temperature and trim code | at most 2 | 0.5631 | mV | ss_cold | 0.3961 | 0.5631 | met, model against the extracted core |
 | Self-checking bench of the calibration logic: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow Liberty corner, 5% derate | at least 0 | 0.3746 | ns | tt | 0.3746 | 0.3746 | met |
 | Worst setup or hold slack at the fast Liberty corner, 5% derate | at least 0 | 0.1224 | ns | tt | 0.1224 | 0.1224 | met |
 | Routing, antenna and DRC violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Temperature coefficient at typical with the best PTAT code (stretch) | at most 60 | 55.856 | ppm/C | tt | 55.856 | 55.856 | met, extracted core (stretch) |
-| Vref sigma after calibration (stretch) | at most 3 | 1.3746 | mV | tt, sigma of 30 samples | 1.3746 | 1.3746 | met, extracted core (stretch) |
-| Vref at the end of the start-up run against the running state of the same die, magnitude | at most 1 | 0.001255 | % | ss_cold tramp=1e-06 | 0.001044 | 0.001255 | met, extracted core |
-| Vref at the end of the whole-circuit run against the running state of the same die and code, magnitude | at most 1 | 0.001458 | % | ss_cold | 0.00112 | 0.001458 | met, extracted core |
-| Vref within 1% of the running state, from the zero-current state (vg held at vdd, then let go) | at most 40 | 18.56 | us | ss_cold | 12.1 | 18.56 | met, extracted core |
-| Vref at the end of the wake run against the running state, magnitude | at most 1 | 0.0001105 | % | tt | 1.86e-05 | 0.0001105 | met, extracted core |
-| Core current, as a fraction of its running value, below which the start-up pull-down on vg is on | at least 10 | 17.55 | % | ff_hot | 17.55 | 25.9 | met, extracted core |
-| Output impedance at vref at 100 Hz, calibrated die (reported) | no limit | 66.32 | kOhm | tt | 59.783 | 89.565 | measured, extracted core (stretch) |
-| Largest DC current drawn from or fed into vref that keeps Vref within 1 mV (reported) | no limit | 15.063 | nA | tt | 11.138 | 16.717 | measured, extracted core (stretch) |
-| Gain of the reference loop at DC (reported) | no limit | 33.94 | dB | tt | 29.79 | 35.36 | measured, extracted core (stretch) |
-| Temperature coefficient, box method over -20 to 85 C, default PTAT code, code found at 27 C held, worst of 30 fixed-seed samples | at most 200 | 70.029 | ppm/C | tt sample 27 | 54.648 | 70.029 | met, extracted core |
-| Op-amp input error over -20 to 85 C with the code found at 27 C held, magnitude, worst of 30 fixed-seed samples, against the residual limit (stretch) | at most 1 | 0.13152 | mV | tt sample 6 | 0.0036186 | 0.13152 | met, extracted core (stretch) |
-| Phase margin of the trim reference loop, the OTA with its follower onto R_Y | at least 45 | 71.64 | deg | ff_hot | 71.64 | 74.34 | met, extracted core |
-| Gain margin of the trim reference loop | at least 10 | 35.95 | dB | ss_cold | 35.95 | 37.57 | met, extracted core |
-| cal: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0319 | uV | ss_cold | 7.4306 | 9.0319 | met, extracted core |
-| noise: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0319 | uV | ss_cold | 7.4306 | 9.0319 | met, extracted core |
-| tc: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0319 | uV | ss_cold | 7.4306 | 9.0319 | met, extracted core |
-| tcbest: largest change of an operating point repeated with a fallback twice as long | at most 20 | 8.6839 | uV | tt | 8.6839 | 8.6839 | met, extracted core |
-| line: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0319 | uV | ss_cold | 7.4306 | 9.0319 | met, extracted core |
-| zout: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0319 | uV | ss_cold | 7.4306 | 9.0319 | met, extracted core |
-| stab: largest change of an operating point repeated with a fallback twice as long | at most 20 | 9.0289 | uV | ss_cold | 7.431 | 9.0289 | met, extracted core |
-| trimref: largest change of an operating point repeated with a fallback twice as long | at most 20 | 10.169 | uV | tt | 6.6645 | 10.169 | met, extracted core |
+| Temperature coefficient at typical with the best PTAT code (stretch) | at most 60 | 53.957 | ppm/C | tt | 53.957 | 53.957 | met, extracted core (stretch) |
+| Vref sigma after calibration (stretch) | at most 3 | 1.213 | mV | tt, sigma of 30 samples | 1.213 | 1.213 | met, extracted core (stretch) |
+| Real-number model against the transistors on Vref at typical, worst over temperature and trim code | at most 2 | 0.4795 | mV | tt | 0.4795 | 0.4795 | met, model against the extracted core |
+| Vref at the end of the start-up run against the running state of the same die, magnitude | at most 1 | 0.001276 | % | ss_cold tramp=1e-06 | 0.001055 | 0.001276 | met, extracted core |
+| Vref at the end of the whole-circuit run against the running state of the same die and code, magnitude | at most 1 | 0.001545 | % | ss_cold | 0.001132 | 0.001545 | met, extracted core |
+| Vref within 1% of the running state, from the zero-current state (vg held at vdd, then let go) | at most 40 | 18.62 | us | ss_cold | 12.16 | 18.62 | met, extracted core |
+| Vref at the end of the wake run against the running state, magnitude | at most 1 | 0.0001111 | % | tt | 1.817e-05 | 0.0001111 | met, extracted core |
+| Core current, as a fraction of its running value, below which the start-up pull-down on vg is on | at least 10 | 17.56 | % | ff_hot | 17.56 | 25.33 | met, extracted core |
+| Output impedance at vref at 100 Hz, calibrated die (reported) | no limit | 66.425 | kOhm | tt | 59.858 | 90.005 | measured, extracted core (stretch) |
+| Largest DC current drawn from or fed into vref that keeps Vref within 1 mV (reported) | no limit | 15.044 | nA | tt | 11.082 | 16.685 | measured, extracted core (stretch) |
+| Gain of the reference loop at DC (reported) | no limit | 33.88 | dB | tt | 29.97 | 35.3 | measured, extracted core (stretch) |
+| Temperature coefficient, box method over -20 to 85 C, default PTAT code, code found at 27 C held, worst of 30 fixed-seed samples | at most 200 | 74.017 | ppm/C | tt sample 23 | 56.326 | 74.017 | met, extracted core |
+| Op-amp input error over -20 to 85 C with the code found at 27 C held, magnitude, worst of 30 fixed-seed samples, against the residual limit (stretch) | at most 1 | 0.13858 | mV | tt sample 27 | 0.019966 | 0.13858 | met, extracted core (stretch) |
+| Phase margin of the trim reference loop, the OTA with its follower onto R_Y | at least 45 | 71.62 | deg | ff_hot | 71.62 | 74.33 | met, extracted core |
+| Gain margin of the trim reference loop | at least 10 | 35.94 | dB | ss_cold | 35.94 | 37.48 | met, extracted core |
+| cal: largest change of an operating point reached again in twice the steps | at most 20 | 5.4566 | uV | ff_hot | 1.5857 | 5.4566 | met, extracted core |
+| cal: largest change of an operating point reached again in twice the steps, worst of 30 fixed-seed samples | at most 20 | 1.6895 | uV | tt sample 4 | 1.0426 | 1.6895 | met, extracted core |
+| tc: largest change of an operating point reached again in twice the steps, worst of 30 fixed-seed samples | at most 20 | 1.6895 | uV | tt sample 4 | 1.0426 | 1.6895 | met, extracted core |
+| noise: largest change of an operating point reached again in twice the steps, or found afresh for noise | at most 20 | 5.4566 | uV | ff_hot | 1.5857 | 5.4566 | met, extracted core |
+| tc: largest change of an operating point reached again in twice the steps | at most 20 | 5.4566 | uV | ff_hot | 1.5857 | 5.4566 | met, extracted core |
+| tcbest: largest change of an operating point reached again in twice the steps | at most 20 | 1.5857 | uV | tt | 1.5857 | 1.5857 | met, extracted core |
+| line: largest change of an operating point reached again in twice the steps | at most 20 | 5.4566 | uV | ff_hot | 1.5857 | 5.4566 | met, extracted core |
+| zout: largest change of an operating point reached again in twice the steps, or found afresh for AC | at most 20 | 5.4566 | uV | ff_hot | 1.5857 | 5.4566 | met, extracted core |
+| stab: largest change of an operating point repeated with a fallback twice as long | at most 20 | 7.4294 | uV | tt | 1.3877 | 7.4294 | met, extracted core |
+| trimref: largest change of an operating point repeated with a fallback twice as long | at most 20 | 13.523 | uV | ss_cold | 8.6203 | 13.523 | met, extracted core |
+| Calibration transient: wrong decisions, less those within a quarter trim step of the DC threshold (listed misses) | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| Calibration transient: slowest decision after the equaliser lets go, of five steps | at most 2 | 1.59 | us | tt | 0.6509 | 1.59 | met, extracted core |
+| Calibration transient: s2in against ld1 at the replayed code, magnitude | at most 10 | 5.3232 | mV | ff_hot | 3.4597 | 5.3232 | met, extracted core |
+| Code of the first search, whose known answer is 101101 | at least 45, at most 45 | 45 |  | tt | 45 | 45 | met, extracted core |
+| Code of the search after a second reset, whose known answer is 010010 | at least 18, at most 18 | 18 |  | tt | 18 | 18 | met, extracted core |
+| Output edges while ready is high | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| Edges of the gated clock while ready is high | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| Equaliser pulses in the first search, one a bit | at least 6, at most 6 | 6 |  | tt | 6 | 6 | met, extracted core |
+| Width of CAL, 24 cycles of the 1 MHz clock | at least 23.9, at most 24.1 | 24 | us | tt | 24 | 24 | met, extracted core |
+| From the end of CAL to ready, 32 cycles of the 1 MHz clock | at least 31.9, at most 32.1 | 32 | us | tt | 32 | 32 | met, extracted core |
 
 `signoff run signoff/ortab_core.toml`, the core alone as drawn, passed DRC (the kit's deck), LVS
 and extraction in the same CI run, with its own loop's phase margin of at least 45 deg at the three
@@ -105,9 +118,10 @@ corners; see Layout below.
 ![Vref, the supplies, ready and the trim code of the whole circuit at tt](doc/whole_tt.png)
 
 The whole circuit at tt, 27 C, from the 10 us supply ramp with the logic in d_cosim (extracted
-core; the `whole` run at tt of the CI run above, plotted by `doc/plot_whole.py`). It ended on code
-31 with Vref 0.44885 V, a residual offset of 0.059 mV and `ready` at 136 us. Vref overshoots to
-0.526 V at the end of the ramp before the loop settles.
+core; `make run` on the commit of the CI run above, whose `whole` run at tt it repeats, plotted by
+`doc/plot_whole.py`). It ended on code
+31 with Vref 0.45013 V, a residual offset of 0.060 mV and `ready` at 136 us. Vref overshoots to
+0.528 V at the end of the ramp before the loop settles.
 
 ## Using it
 
@@ -127,14 +141,14 @@ It prints a line for every 5 us of simulated time, with the logic's phase (ramp 
 released, then WAIT, CAL, SETTLE and READY), the trim code and ngspice's CPU time so far. It ends
 with Vref, the trim code, the ready time and the residual offset:
 
-    whole:  85.0 us of 200 us, CAL    trim 010000, 168 s CPU
-    whole: 110.0 us of 200 us, SETTLE trim 011111, 240 s CPU
-    whole: 140.0 us of 200 us, READY  trim 011111, 303 s CPU
-    whole: Vref 0.448848 V at 200 us, trim code 31 (011111), ready at 136 us, residual 0.05931 mV
+    whole:  85.0 us of 170 us, CAL    trim 010000, 59 s CPU
+    whole: 110.0 us of 170 us, SETTLE trim 011111, 83 s CPU
+    whole: 140.0 us of 170 us, READY  trim 011111, 105 s CPU
+    whole: Vref 0.450129 V at 170 us, trim code 31 (011111), ready at 136 us, residual 0.05981 mV
 
-From an empty build folder, `make run` took 7 min 28 s of wall time and 451 s of CPU time on an
-8-core machine shared with other work, 432 s of it in the transient (extracted core). The five
-mismatch samples of the same bench run only in `make check`.
+On a clean clone of commit bd18bac, after its CI run, `make run` took 2 min 14 s of wall time and
+136 s of CPU time (127 s in the transient, extracted core) on an 8-core machine with nothing else
+running. The five mismatch samples of the same bench run only in `make check`.
 
 Build everything, run the tests and sign off every configuration in `signoff/` (what CI runs):
 
@@ -143,7 +157,9 @@ Build everything, run the tests and sign off every configuration in `signoff/` (
 CI runs it through `.ci/run`, which ends with its wall time, the CPU time of its children (bash's
 `times`) and a table of CPU time by bench, by bench and corner, by fault and by step of `make
 check`. `.ci/cputime.py` samples every process under CI from /proc and names it by its signoff run
-folder, so a fault's runs count for the fault. CI fails when that table can't be made.
+folder, so a fault's runs count for the fault. CI fails when that table can't be made. Keep CI
+within 120 CPU-minutes, and `whole` within 8 a run, so that a machine with 2 cores finishes it
+inside CI's 120-minute limit; the CI run above took 98.9, and 3.0 for the longest `whole` run.
 
 `make char` alone runs the DTMOST characterisation (doc/dtmost.md). `make model-params` runs the
 model bench at tt and refreshes `tests/cases/ortab_model_tt.params`, the parameters that the tests
@@ -196,14 +212,14 @@ both supplies are in range.
 With a 10 us ramp and `rst_n` released at 15 us, `ready` rises 136 us from the start of the
 ramp, on the 122nd clock edge after the release (CI run above). The search ends on the code whose
 threshold lies just below the offset, and a fixed half-LSB unit centres the residual. Vref moves
-during CAL, by up to 0.88 % at ff_hot in the CI run above, so use it once `ready` is high.
+while the search runs, so use it once `ready` is high.
 
 ## Layout
 
 The core (`ortab_core`: DTMOSTs, R1/R2, the sources and cascodes, the op-amp with its Miller
 capacitor) is drawn by `layout/ortab_core.py` from the kit's PCells, with every wire placed by
 coordinates; the trim DAC, start-up, switches, keeper, slicer and tap select stay schematics. It
-is 319.6 um by 131.6 um (42024 um2, `ortab_core.area_um2` of `signoff run
+is 319.3 um by 139.6 um (44578 um2, `ortab_core.area_um2` of `signoff run
 signoff/ortab_core.toml` in the CI run above), and passes the kit's DRC deck and LVS there.
 
 ![The drawn core, its matched groups outlined](doc/ortab_core_layout.png)

@@ -9,7 +9,7 @@ offset through a 6-bit current trim, so that the spread of Vref is set by the co
 rather than by the op-amp.
 
 Every figure here names where it comes from: the CI run is `signoff run signoff/ortab.toml` in
-`.ci/run` on a clean clone of commit ef11bcc (2026-12-25), with the core drawn and extracted and
+`.ci/run` on a clean clone of commit bd18bac (2026-12-25), with the core drawn and extracted and
 the other blocks as schematics; the records are `make records` on the real-number model. Radiation
 response is not simulated.
 
@@ -77,13 +77,13 @@ samples (design review S2).
 | READY | | `ready` rises and the clock is gated off |
 
 `ready` rises on the 122nd clock edge after `rst_n` is released: 136 us after the start of a
-10 us supply ramp with `rst_n` released at 15 us, at every corner (CI run). Vref moves by up to
-0.88 % during CAL (ff_hot, CI run), so use it once `ready` is high.
+10 us supply ramp with `rst_n` released at 15 us, at every corner (CI run). Vref moves while the
+search runs, so use it once `ready` is high.
 
 ![Vref, the supplies, ready and the trim code at tt](whole_tt.png)
 
 The whole circuit at tt from the supply ramp, the logic in d_cosim (CI run, `whole` at tt): code
-31, Vref 0.44885 V, a residual offset of 0.059 mV, `ready` at 136 us. Vref overshoots to 0.526 V
+31, Vref 0.45013 V, a residual offset of 0.060 mV, `ready` at 136 us. Vref overshoots to 0.528 V
 at the end of the ramp.
 
 ## Electrical characteristics
@@ -93,42 +93,40 @@ fast passives), extracted core, CI run, unless the row says otherwise.
 
 | parameter | condition | value | limit | unit |
 |---|---|---|---|---|
-| Vref after calibration | tt / ss_cold / ff_hot, nominal die | 448.8 / 480.0 / 412.9 | not bound | mV |
-| Vref sigma after calibration | tt, 30 dies | 1.37 | at most 5 (3 stretch) | mV |
-| Vref sigma before calibration | tt, 30 dies | 2.00 | reported | mV |
-| residual op-amp offset after calibration | tt, worst of 30 dies | 0.108 | at most 1 | mV |
-| untrimmed op-amp offset sigma | tt, 30 dies | 0.474 | reported | mV |
-| trim range, smaller side | tt, worst of 30 dies | 4.04 (8.5 sigma) | at least 4 sigma | mV |
-| temperature coefficient, box, -20 to 85 C | default PTAT code, worst corner (ff_hot) | 85.5 | at most 200 | ppm/C |
-| temperature coefficient, 30 calibrated dies | tt, worst | 70.0 | at most 200 | ppm/C |
-| temperature coefficient, best PTAT code (15) | tt | 55.9 | at most 60 (stretch) | ppm/C |
-| line sensitivity, 1.08 to 1.32 V | worst (ff_hot) | 0.52 | at most 5 | mV/V |
-| lowest supply within 1 mV of Vref at 1.2 V | worst (ss_cold) | 0.808 | at most 1.08 | V |
-| output noise, 100 Hz to 100 kHz, 10 pF | worst (ff_hot); tt 74.4, ss_cold 69.4 | 79.5 | at most 100 | uVrms |
-| analog supply current after `ready` | tt; ss_cold 18.5, ff_hot 31.3 | 24.0 | at most 40 (tt) | uA |
+| Vref after calibration | tt / ss_cold / ff_hot, nominal die | 450.1 / 480.9 / 414.8 | not bound | mV |
+| Vref sigma after calibration | tt, 30 dies | 1.21 | at most 5 (3 stretch) | mV |
+| Vref sigma before calibration | tt, 30 dies | 2.30 | reported | mV |
+| residual op-amp offset after calibration | tt, worst of 30 dies | 0.096 | at most 1 | mV |
+| untrimmed op-amp offset sigma | tt, 30 dies | 0.500 | reported | mV |
+| trim range, smaller side | tt, worst of 30 dies | 4.05 (8.1 sigma) | at least 4 sigma | mV |
+| temperature coefficient, box, -20 to 85 C | default PTAT code, worst corner (ff_hot) | 90.7 | at most 200 | ppm/C |
+| temperature coefficient, 30 calibrated dies | tt, worst | 74.0 | at most 200 | ppm/C |
+| temperature coefficient, best PTAT code (14) | tt | 54.0 | at most 60 (stretch) | ppm/C |
+| line sensitivity, 1.08 to 1.32 V | worst (ff_hot) | 0.53 | at most 5 | mV/V |
+| lowest supply within 1 mV of Vref at 1.2 V | worst (ss_cold) | 0.810 | at most 1.08 | V |
+| output noise, 100 Hz to 100 kHz, 10 pF | worst (ff_hot); tt 74.6, ss_cold 69.5 | 79.7 | at most 100 | uVrms |
+| analog supply current after `ready` | tt; ss_cold 18.5, ff_hot 31.3 | 24.1 | at most 40 (tt) | uA |
 | Vref within 1 % of final, from the ramp's start | worst (tt) | 13.3 | at most 300 | us |
 | `ready`, from the ramp's start | every corner | 136 | at most 300 | us |
 | start-up, Vref within 1 % after a 1 us or 1 ms ramp | worst (ff_hot, 1 us) | 3.9 | at most 40 | us |
 | start-up from the zero-current state | worst (ss_cold) | 18.6 | at most 40 | us |
 | phase margin / gain margin of the reference loop, 10 pF | worst | 94.3 / 12.8 | at least 45 / 10 | deg / dB |
 | phase margin of the calibration keeper loop | worst | 96.7 | at least 45 | deg |
-| loop gain at DC | tt / ss_cold / ff_hot | 33.9 / 35.4 / 29.8 | reported | dB |
+| loop gain at DC | tt / ss_cold / ff_hot | 33.9 / 35.3 / 30.0 | reported | dB |
 | model against transistors on Vref | worst (ss_cold) | 0.56 | at most 2 | mV |
-| output impedance at 100 Hz | tt / ss_cold / ff_hot | 66.3 / 89.6 / 59.8 | reported | kOhm |
+| output impedance at 100 Hz | tt / ss_cold / ff_hot | 66.4 / 90.0 / 59.9 | reported | kOhm |
 
 The noise is from `.noise` on the calibrated operating point: ngspice has no periodic noise
 analysis and its devices are silent in a transient, so the clocked part (which is stopped after
 `ready`) adds nothing here. At the slow, hot crossing (ss, 85 C, slow passives, 1.08 V), which CI
-does not run, these sizes gave 83.6 uVrms on the schematic, against this design's own target of 80
-and the specification's 100 (`make crossings` before the core was drawn, design review V4). The
-last `make crossings`, on the drawn core, printed no noise figure for its table because one
-crossing failed to converge (doc/crossings.md, signoff/pending).
+does not run, the drawn core gives 83.8 uVrms, above this design's own target of 80 and within the
+specification's 100 (`make crossings` on commit 9d98d59, doc/crossings.md; design review V4).
 
 ## Output
 
 `vref` is a tap of R2 taken out through the PTAT multiplexer, so its output impedance is high:
-59.8 to 89.6 kOhm at 100 Hz over the corners (row `zout`, CI run). A DC current of 11.1 nA
-(ss_cold; 15.1 at tt, 16.7 at ff_hot) drawn from or fed into `vref` moves it by 1 mV (row
+59.9 to 90.0 kOhm at 100 Hz over the corners (row `zout`, CI run). A DC current of 11.1 nA
+(ss_cold; 15.0 at tt, 16.7 at ff_hot) drawn from or fed into `vref` moves it by 1 mV (row
 `load_max`). Buffer `vref` before any DC load, leakage or switched capacitance; a gate or a
 MIM of a few pF is fine, and the 10 pF of the specification is included in every figure.
 
@@ -139,7 +137,7 @@ All from the CI run, drawn by `doc/plot_curves.py` (`make plots`).
 ![Vref over temperature at the three corners and with the best PTAT code](vref_temperature.png)
 
 Vref over -20 to 85 C with the code found at 27 C held, at the default PTAT code at each corner,
-and with the best PTAT code (15) at tt (rows `tc`, `tc_best`).
+and with the best PTAT code (14) at tt (rows `tc`, `tc_best`).
 
 ![Vref against the supply](vref_supply.png)
 
@@ -163,9 +161,10 @@ every mismatch of the kit's statistical models: the op-amp, the DTMOSTs, the sou
 resistor ratio.
 
 `make records` runs the logic with the real-number model over 1000 dies at each corner
-(doc/records.md, run on 2026-12-25 with the CI run's figures): yield 100 % against the 1.0 mV
-residual limit at every corner, worst residual 0.067 mV, Vref sigma 2.24 mV before and 1.39 mV
-after calibration at tt. Its dies draw the untrimmed offset and the core's own spread from `cal`'s
+(doc/records.md, run on 2026-12-25 with the figures of the CI run of commit ef11bcc, before the
+DTMOST units and the input pair were drawn in 10 um fingers, and not run since): yield 100 %
+against the 1.0 mV residual limit at every corner, worst residual 0.067 mV, Vref sigma 2.24 mV
+before and 1.39 mV after calibration at tt. Its dies draw the untrimmed offset and the core's own spread from `cal`'s
 30 samples at tt; ss_cold and ff_hot use tt's sigmas, as records.md says. The Vref histograms there
 hold both errors, the residual histograms the offset alone.
 
@@ -173,7 +172,7 @@ hold both errors, the residual histograms the offset alone.
 
 ![The drawn core](ortab_core_layout.png)
 
-The core is 319.6 um by 131.6 um (42024 um2). It passes the kit's DRC deck and LVS
+The core is 319.3 um by 139.6 um (44578 um2). It passes the kit's DRC deck and LVS
 (`signoff run signoff/ortab_core.toml`, CI run); its ports are labelled on Metal4, the taps t0 to
 t31 in order along the top edge. The README's Layout section lists the matched groups.
 
