@@ -21,7 +21,7 @@ def transient_body(setting, tramp, code):
         "cload vref 0 10p",
         *static_inputs(code),
         "* every node starts at 0 V, as at power-up",
-        "* 10000 steps at most: twice that gave the same start-up time within 0.01 us",
+        "* steps of at most a ten-thousandth of the run: half that gave the same start-up time within 2 ns",
         ".control",
         f"tran {stop / 10000:.4g} {stop:.4g} uic",
         "set wr_singlescale",
