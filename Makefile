@@ -14,14 +14,18 @@ all: logic netlists layout
 include rtl/Makefile
 
 # Regular netlists typed out by their scripts
-netlists: cells/ortab_rchain.spice
+netlists: cells/ortab_rchain.spice cells/ortab_ptatsel.spice
 
 cells/ortab_rchain.spice: cells/ortab_rchain.py
 	$(PYTHON) cells/ortab_rchain.py
 
+cells/ortab_ptatsel.spice: cells/ortab_ptatsel.py
+	$(PYTHON) cells/ortab_ptatsel.py
+
 check-netlists:
 	$(PYTHON) cells/ortab_rchain.py
-	git diff --exit-code -- cells/ortab_rchain.spice
+	$(PYTHON) cells/ortab_ptatsel.py
+	git diff --exit-code -- cells/ortab_rchain.spice cells/ortab_ptatsel.spice
 
 # The core's layout, drawn by its script with the kit's PCells
 PYTHON_EXE ?= $(error PYTHON_EXE must name a Python that has the klayout module)

@@ -70,15 +70,22 @@ vt2 lt2 0 dc 0
 vt1 lt1 0 dc 0
 vt0 lt0 0 dc 0
 
-* Start Newton near the running state: every ac repeats the operating point from scratch, and
-* with the drawn core source stepping alone then fails at ff_hot
-.nodeset v(vg)={vdd - 0.51} v(na)=0.27 v(nb)=0.27 v(ld1)=0.33 v(ld2)=0.33 v(s2in)=0.33
+* Each operating point is reached by a temperature sweep from 27 C, as the DC benches reach theirs
+* (benches/sar_replay.inc), and op then starts from the sweep's end. At ss_cold a fresh op from zero
+* or from a node set near the running state loses source stepping, and its fallback fails.
 .control
 set op_drift = 0
 optran 1 0 1 100n 200u 0
 set wr_singlescale
+let span = $temp - 27
+let sweep_end = $temp + 0.001 * (span eq 0)
+let sweep_step = (sweep_end - 27) / (10 - 9 * (span eq 0))
+let sweep_stop = sweep_end + sweep_step / 2
+set sweep_step = "$&sweep_step"
+set sweep_stop = "$&sweep_stop"
 
 * Reference loop with the 10 pF
+dc temp 27 $sweep_stop $sweep_step
 op
 * Check the point: repeat it with twice the transient fallback; a point found by iteration
 * or source stepping repeats exactly, a fallback only if it had settled
@@ -125,6 +132,7 @@ alter iprun acmag = 0
 let high = op1.v(vddd)
 alter vcal dc = $&high
 alter vsl dc = $&high
+dc temp 27 $sweep_stop $sweep_step
 op
 * Check the point: repeat it with twice the transient fallback; a point found by iteration
 * or source stepping repeats exactly, a fallback only if it had settled

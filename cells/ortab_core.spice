@@ -36,44 +36,48 @@ xmbc nb vcp sb vdd sg13_lv_pmos w=64u l=0.5u ng=8
 * vbn: PMOS copy of the sources at 1/5 width into an NMOS diode
 xmpn vbn vg vdd vdd sg13_lv_pmos w=7.2u l=6u ng=1
 xmnb vbn vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
-* vcp: vdd less a wide PMOS diode and an rppd drop
-* A PTAT leg current alone lifts the sources' margin by about 50 mV from -20 to 85 C, and hot
-* the branch top leaves no room for that. Part of the leg current therefore comes from a sink
-* whose gates sit at vdd and which falls with temperature (0.6 uA at -20 C to 0.4 uA at 85 C,
-* tt, 1.08 V), so every source and cascode keeps 104 mV or more over Vdsat at 1.08 V at every
-* corner and crossing
+* vcp: vdd less a wide PMOS diode and a resistor drop, on the vbn copy alone
+* The cascode gate must follow vdd, so the leg current comes from vbn and not from a device whose
+* gate sits at vdd: a sink with its gates at vdd moved vdd - vcp by 0.19 V/V at ff_hot and, through
+* the sources' Vds, Vref by 2 mV/V. rhigh (tc1 -2300 ppm/C) against the PTAT current keeps the drop
+* at 0.13 to 0.14 V at the three corners, where a PTAT current through rppd grows it with
+* temperature. 80 squares, about 109 kOhm
 xmncp vcp vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
-xrcp vdd rcp vss rppd w=0.5u l=112u b=0
+xrcp vdd rcp vss rhigh w=0.5u l=40u b=0
 xmcp vcp vcp rcp vdd sg13_lv_pmos w=7.5u l=10u ng=1
-xmcf1 vcp vdd cf1 vss sg13_lv_nmos w=0.15u l=10u ng=1
-xmcf2 cf1 vdd cf2 vss sg13_lv_nmos w=0.15u l=10u ng=1
-xmcf3 cf2 vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
-* vbp: load bias of the second stage; 1 uA from a vbn copy into a 3.2u/4u PMOS diode
-xmnbp vbp vbn vss vss sg13_lv_nmos w=2u l=4u ng=1
-xmbp vbp vbp vdd vdd sg13_lv_pmos w=3.2u l=4u ng=1
 
 * First stage, PMOS input pair in its own n-well
-* tail 3 uA: 0.6 of a source, uncascoded for headroom at 1.08 V
-xmt tail vg vdd vdd sg13_lv_pmos w=21.6u l=6u ng=3
+* tail 4 uA: 0.8 of a source, uncascoded for headroom at 1.08 V; 4 rather than 3 uA lowers the
+* pair's white noise and Vref's noise at ff_hot from 80.2 to 77.7 uVrms
+xmt tail vg vdd vdd sg13_lv_pmos w=28.8u l=6u ng=4
 * 60u/6u (360 um2) in weak inversion: gm/I high; the area holds their flicker noise and
 * sigma(Vt) near 0.12 mV per device; W/L as before, so gm and the trim step do not move
 xm1 ld1 na tail tail sg13_lv_pmos w=60u l=6u ng=6
 xm2 ld2 inp tail tail sg13_lv_pmos w=60u l=6u ng=6
-* loads 4u/10u (40 um2): Vov near 0.17 V keeps gm_load/gm_in near 0.35
-xm3 ld1 ld1 vss vss sg13_lv_nmos w=4u l=10u ng=1
-xm4 ld2 ld1 vss vss sg13_lv_nmos w=4u l=10u ng=1
+* loads 5.3u/10u at 2 uA: the density of the 4u/10u loads at 1.5 uA before, so ld1, s2in and the
+* keeper's kout keep their levels; Vov near 0.17 V keeps gm_load/gm_in near 0.35
+xm3 ld1 ld1 vss vss sg13_lv_nmos w=5.3u l=10u ng=1
+xm4 ld2 ld1 vss vss sg13_lv_nmos w=5.3u l=10u ng=1
 
 * Second stage: its output is vg
+* The load is a PMOS diode, a copy of the sources, so vg sits one Vsg below vdd and follows it at
+* every frequency, and the sources' current holds when vdd moves. With a current-source load and
+* a Miller capacitor, vg was tied to vss above the loop's bandwidth and Vref rejected vdd by 6.7 dB
+* at 100 kHz.
 * 12u/10u, the loads' current density at 4.5 uA, so s2in sits at ld1
-xm6 vg s2in vss vss sg13_lv_nmos w=12u l=10u ng=2
-* 14.4u/4u: 4.5 times the vbp diode, so 4.5 uA
-xm7 vg vbp vdd vdd sg13_lv_pmos w=14.4u l=4u ng=2
+xm6 dm6 s2in vss vss sg13_lv_nmos w=12u l=10u ng=2
+* cascode on the tail node (0.5 to 0.8 V over the corners, set by na): it holds xm6's drain while
+* vg follows vdd, which otherwise moved s2in by 14 mV/V and Vref by 0.9 mV/V at low frequency
+xm6c vg tail dm6 vss sg13_lv_nmos w=4u l=1u ng=1
+* 32.4u/6u: 0.9 of a source at the sources' L, so 4.5 uA
+xm7 vg vg vdd vdd sg13_lv_pmos w=32.4u l=6u ng=4
 
-* Miller compensation with nulling resistor
-* rppd 0.5u/40u, about 21 kOhm: above 1/gm of xm6 (17 kOhm at tt) at every corner, so the
-* feed-forward through Cc no longer caps the gain margin
-xrz s2in cz vss rppd w=0.5u l=40u b=0
-* 72u x 72u MIM, about 7.7 pF: crossover near 300 kHz, gain margin 12.6 dB or more
-xcc cz vg cap_cmim w=72u l=72u
+* Compensation: dominant pole at s2in, to vss
+* Shunt rather than Miller, so that no capacitor ties vg to s2in. The resistor's zero, near 1.5 MHz,
+* gives back phase below the pole of vg: rppd 0.5u/20u, about 10 kOhm, gave 16 dB of gain margin
+* at tt and ff_hot, where 21 kOhm gave 11.6 and 12.5 dB
+xrz s2in cz vss rppd w=0.5u l=20u b=0
+* 84u x 84u MIM, about 10.5 pF: crossover near 0.5 MHz with the 4 uA tail
+xcc cz vss cap_cmim w=84u l=84u
 
 .ends ortab_core
