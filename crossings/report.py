@@ -28,7 +28,7 @@ COLUMNS = [
     ("wake", "wake us"), ("zout", "Zout kOhm"), ("load_max", "max load nA"),
 ]
 DEVICES = [("ma", "source A"), ("mb", "source B"), ("mac", "cascode A"), ("mbc", "cascode B"), ("mt", "tail"),
-           ("mpn", "vbn copy"), ("m7", "2nd-stage load")]
+           ("mpn", "vbn copy"), ("m6", "2nd stage"), ("m6c", "2nd-stage cascode")]
 
 
 class ReportError(Exception):
