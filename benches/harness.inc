@@ -13,7 +13,7 @@
 .param vdd=1.2 vddd=1.2
 
 xip vdd vddd 0 vref clk rst_n ready p4 p3 p2 p1 p0
-+ lclk lrst_n lcmp lcal leq lsl_en lt5 lt4 lt3 lt2 lt1 lt0 lready ortab_ip
++ lclk lrst_n lcmp ldead lcal leq lsl_en lt5 lt4 lt3 lt2 lt1 lt0 lready ortab_ip
 
 * Start Newton near the running state: every analysis repeats the operating point from zero, and
 * on the drawn core source stepping alone can fail

@@ -38,20 +38,24 @@ vcmp cmp_src 0 pwl(0 0
 + 312.4975u {vddd} 312.5025u 0)
 rcmp cmp_src cmp_pad 1k
 
+* Dead-core flag, held low: a live core throughout
+rdead dead_pad 0 1k
+
 * Input buffers, as at the IP's logic boundary
 xbuf_clk   clk   clk_pad   vddd 0 sg13g2_buf_1
 xbuf_rst   rst_n rst_pad   vddd 0 sg13g2_buf_1
 xbuf_cmp   cmp   cmp_pad   vddd 0 sg13g2_buf_1
+xbuf_dead  dead  dead_pad  vddd 0 sg13g2_buf_1
 
 * Bridges into the logic: threshold at mid-rail, 50 ps of input gate delay
-aadc [clk rst_n cmp] [d_clk d_rst_n d_cmp] bridge_in
+aadc [clk rst_n cmp dead] [d_clk d_rst_n d_cmp d_dead] bridge_in
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p)
 
 * Calibration logic. d_cosim takes its node lists MSB first:
-*   din  = {cmp, rst_n, clk}
+*   din  = {dead, cmp, rst_n, clk}
 *   dout = {gclk, ready, sl_en, eq, cal, trim[5:0]}
 * gclk is the logic's gated clock, watched here only. delay stands for the clock-to-output time.
-alogic [d_cmp d_rst_n d_clk]
+alogic [d_dead d_cmp d_rst_n d_clk]
 + [d_gclk d_ready d_sl_en d_eq d_cal d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] ortab_logic
 .model ortab_logic d_cosim(simulation="$ROOT/build/logic/ortab_cal_cosim.so" delay=300p)
 

@@ -94,6 +94,88 @@ def average(time, value, start, stop):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
+def _window(time, value, start, stop):
+    """Time and value as arrays, with start..stop checked to lie in the run and to hold samples."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError(f"time and value differ in shape or hold fewer than two points: {time.shape}, {value.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("time or value holds a number that is not finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g}..{stop:.6g} lies outside {time[0]:.6g}..{time[-1]:.6g}")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError(f"window {start:.6g}..{stop:.6g} holds fewer than two points")
+    return time, value, inside
+
+
+def step_response(time, value, start, stop, band, before=1e-6):
+    """Response of a settled value to a disturbance that starts at start, judged up to stop.
+
+    The reference is the mean over the `before` ahead of start. Returns the peak deviation from it,
+    with its sign, and the time from start until the value stays within band of it up to stop."""
+    time, value, inside = _window(time, value, start, stop)
+    reference = average(time, value, start - before, start)
+    deviation = value[inside] - reference
+    peak = float(deviation[np.argmax(np.abs(deviation))])
+    outside = np.abs(deviation) > band
+    if outside[-1]:
+        raise MeasureError(f"still {deviation[-1]:.4g} off at {stop:.6g}, outside +-{band:.3g}: it never settles")
+    if not outside.any():
+        return peak, 0.0
+    last = np.flatnonzero(outside)[-1]
+    return peak, float(time[inside][last + 1] - start)
+
+
+def worst_step(time, value, windows, band, before=1e-6):
+    """Largest peak deviation (magnitude) and longest settling over several disturbances, each
+    given as its (start, stop) window."""
+    if not windows:
+        raise MeasureError("no disturbance to judge")
+    results = [step_response(time, value, start, stop, band, before) for start, stop in windows]
+    return max(abs(peak) for peak, _ in results), max(settle for _, settle in results)
+
+
+def crossings(time, value, threshold, start, stop):
+    """Rising and falling crossings of value through threshold (a number, or an array on the same
+    time points, such as half a moving supply) within start..stop, counted from the level at start."""
+    time, value, inside = _window(time, value, start, stop)
+    threshold = np.broadcast_to(np.asarray(threshold, dtype=float), value.shape)
+    if not np.all(np.isfinite(threshold)):
+        raise MeasureError("threshold holds a number that is not finite")
+    high = (value > threshold)[inside].astype(int)
+    steps = np.diff(high)
+    return int((steps > 0).sum()), int((steps < 0).sum())
+
+
+def extra_edges(time, value, threshold, start, stop):
+    """Edges of a flag within start..stop beyond the one rise it should make: every fall, and every
+    rise after the first."""
+    rises, falls = crossings(time, value, threshold, start, stop)
+    return falls + max(rises - 1, 0)
+
+
+def first_crossing(time, value, threshold, start, rising):
+    """Time of the first crossing after start through threshold (a number or an array), upwards or
+    downwards, interpolated."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2:
+        raise MeasureError("fewer than two time points")
+    time, value, inside = _window(time, value, start, float(time[-1]))
+    difference = value - np.broadcast_to(np.asarray(threshold, dtype=float), value.shape)
+    if not np.all(np.isfinite(difference)):
+        raise MeasureError("threshold holds a number that is not finite")
+    sign = 1 if rising else -1
+    beyond = sign * difference > 0
+    first = np.flatnonzero(inside)[0]
+    candidates = np.flatnonzero(beyond[first + 1:] & ~beyond[first:-1]) + first + 1
+    if candidates.size == 0:
+        raise MeasureError(f"no {'rise' if rising else 'fall'} after {start:.6g}")
+    k = int(candidates[0])
+    fraction = difference[k - 1] / (difference[k - 1] - difference[k])
+    return float(time[k - 1] + fraction * (time[k] - time[k - 1]))
+
+
 def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
     """Loop gain from the two runs of a Tian probe.
 

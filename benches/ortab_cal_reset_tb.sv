@@ -10,6 +10,7 @@ module ortab_cal_reset_tb;
   logic       clock_on = 1'b0;
   logic       rst_n = 1'b1;
   logic       cmp = 1'b0;
+  logic       dead = 1'b0;
   logic       cal, eq, sl_en, ready;
   logic [5:0] trim;
 
@@ -24,6 +25,7 @@ module ortab_cal_reset_tb;
       .clk  (clk),
       .rst_n(rst_n),
       .cmp  (cmp),
+      .dead (dead),
       .cal  (cal),
       .eq   (eq),
       .sl_en(sl_en),
@@ -96,6 +98,18 @@ module ortab_cal_reset_tb;
       #1 check_outputs($sformatf("after falling edge %0d", count));
     end
     if (ready !== 1'b1) $display("note: ready is %b after %0d edges", ready, RunCycles);
+
+    // Lose the reference in READY and get it back, through the clock gate that the flag opens
+    dead = 1'b1;
+    repeat (12) begin
+      @(posedge clk);
+      #1 check_outputs("with the dead-core flag high");
+    end
+    dead = 1'b0;
+    repeat (8) begin
+      @(posedge clk);
+      #1 check_outputs("after the dead-core flag");
+    end
 
     // Assert rst_n again in READY, with the clock gated off
     rst_n = 1'b0;

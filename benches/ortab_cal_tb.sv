@@ -9,6 +9,9 @@ module ortab_cal_tb;
   localparam int  BitCycles    = 4;
   localparam int  Bits         = 6;
   localparam int  SettleCycles = 32;
+  localparam int  DebounceCycles = 4;
+  localparam int  LostEdge     = SyncCycles + DebounceCycles;
+  localparam real FlagDelay    = 250.0;
   localparam int  CalStart     = SyncCycles + WaitCycles;
   localparam int  CalEnd       = CalStart + Bits * BitCycles;
   localparam int  ReadyEdge    = CalEnd + SettleCycles;
@@ -21,6 +24,7 @@ module ortab_cal_tb;
   logic       clock_on = 1'b1;
   logic       rst_n = 1'b1;
   logic       cmp;
+  logic       dead = 1'b0;
   logic       cal, eq, sl_en, ready;
   logic [5:0] trim;
   real        offset_mv = 0.0;
@@ -48,6 +52,7 @@ module ortab_cal_tb;
       .clk  (clk),
       .rst_n(rst_n),
       .cmp  (cmp),
+      .dead (dead),
       .cal  (cal),
       .eq   (eq),
       .sl_en(sl_en),
@@ -168,6 +173,11 @@ module ortab_cal_tb;
 
   task automatic release_reset();
     rst_n = 1'b1;
+    start_count();
+  endtask
+
+  // Count edges afresh, as from a reset release
+  task automatic start_count();
     edges = 0;
     trim_before = trim;
     cmp_before = cmp;
@@ -310,6 +320,114 @@ module ortab_cal_tb;
     check_code(1'b1);
   endtask
 
+  // Raise the dead-core flag between clock edges: ready, if high, holds through the synchroniser
+  // and the debounce, then the logic clears it and holds at mid-code while the flag stays high.
+  // The flag falls after hold_cycles, with the slicer set to the next offset, and the edges
+  // are counted afresh: the search runs exactly as after a reset release.
+  task automatic lose_reference(input int hold_cycles, input real next_offset);
+    logic ready_was;
+    int gated_edges = 0;
+
+    @(negedge clk);
+    #(FlagDelay);
+    dead = 1'b1;
+    ready_was = ready;
+    fork
+      forever @(posedge dut.gclk) gated_edges++;
+    join_none
+    for (int k = 1; k <= LostEdge; k++) begin
+      @(posedge clk);
+      #1;
+      if (k < LostEdge)
+        check(ready === ready_was, "ready held through the synchroniser and the debounce",
+              $sformatf("ready %b at edge %0d of the flag", ready, k));
+      else
+        check(ready === 1'b0 && cal === 1'b0 && eq === 1'b0 && sl_en === 1'b0 && trim === 6'd32,
+              "ready cleared and mid-code on the last debounce edge",
+              $sformatf("ready %b cal %b eq %b trim %0d", ready, cal, eq, trim));
+    end
+    check(gated_edges == LostEdge, "the flag opens the clock gate",
+          $sformatf("%0d gated edges of %0d", gated_edges, LostEdge));
+    disable fork;
+
+    repeat (hold_cycles) begin
+      @(posedge clk);
+      #1 check(ready === 1'b0 && cal === 1'b0 && eq === 1'b0 && sl_en === 1'b0 && trim === 6'd32,
+               "held at mid-code while the flag is high",
+               $sformatf("ready %b cal %b eq %b trim %0d", ready, cal, eq, trim));
+    end
+
+    offset_mv = next_offset;
+    @(negedge clk);
+    #(FlagDelay);
+    dead = 1'b0;
+    start_count();
+  endtask
+
+  // A flag in READY: ready falls, and once the flag clears a fresh search lands on the code
+  // of the new offset
+  task automatic flag_in_ready(input string name, input int hold_cycles, input real first, input real second);
+    case_name = name;
+    cases++;
+    offset_mv = first;
+    pulse_reset();
+    run_to_ready();
+    check_code(1'b1);
+    lose_reference(hold_cycles, second);
+    run_to_ready();
+    check_code(1'b1);
+    check_still();
+  endtask
+
+  // A flag in CAL or right from the reset release: no CAL until it clears
+  task automatic flag_at(input string name, input int target, input real first, input real second);
+    case_name = name;
+    cases++;
+    offset_mv = first;
+    pulse_reset();
+    run_to_edge(target);
+    lose_reference(WaitCycles + BitCycles * Bits + 10, second);
+    run_to_ready();
+    check_code(1'b1);
+    check_still();
+  endtask
+
+  // Flags shorter than the debounce in READY change nothing, and the clock gate closes again
+  task automatic short_flag(input string name, input int cycles, input real offset);
+    logic [5:0] trim_ready;
+    int changes = 0;
+    int gated_edges = 0;
+
+    case_name = name;
+    cases++;
+    offset_mv = offset;
+    pulse_reset();
+    run_to_ready();
+    check_code(1'b1);
+    trim_ready = trim;
+    fork
+      forever @(trim or eq or cal or sl_en or ready) changes++;
+      forever @(posedge dut.gclk) gated_edges++;
+    join_none
+    // Two flags, so that a synchroniser left holding the first one would add it to the second
+    repeat (2) begin
+      @(negedge clk);
+      #(FlagDelay);
+      dead = 1'b1;
+      repeat (cycles) @(negedge clk);
+      #(FlagDelay);
+      dead = 1'b0;
+      repeat (LostEdge + 4) @(posedge clk);
+    end
+    #1;
+    disable fork;
+    check(changes == 0, "outputs still through a short flag", $sformatf("%0d changes", changes));
+    check(gated_edges > 0, "the flag opens the clock gate", "no gated edge");
+    check(ready === 1'b1 && trim === trim_ready, "ready and code kept through a short flag",
+          $sformatf("ready %b, code %0d to %0d", ready, trim_ready, trim));
+    check_still();
+  endtask
+
   real fraction[3];
 
   initial begin
@@ -352,6 +470,14 @@ module ortab_cal_tb;
     stop_clock("clock stopped high at the first edge", 1, 1'b1, threshold_mv - 9.5 * lsb_mv);
     stop_clock("clock stopped low in CAL", CalStart + 6, 1'b0, threshold_mv + 15.5 * lsb_mv);
     stop_clock("clock stopped high in CAL", CalStart + 13, 1'b1, threshold_mv - 2.5 * lsb_mv);
+
+    // The dead-core flag: short, long in READY, in CAL, and from the reset release
+    short_flag("flags shorter than the debounce", DebounceCycles - 1, threshold_mv + 6.5 * lsb_mv);
+    flag_in_ready("flag in READY", 20, threshold_mv - 14.5 * lsb_mv, threshold_mv + 21.5 * lsb_mv);
+    flag_in_ready("flag that clears as ready falls", 0, threshold_mv + 4.5 * lsb_mv,
+                  threshold_mv + 4.5 * lsb_mv);
+    flag_at("flag in CAL", CalStart + 9, threshold_mv + 17.5 * lsb_mv, threshold_mv - 19.5 * lsb_mv);
+    flag_at("flag after the reset release", 0, threshold_mv - 5.5 * lsb_mv, threshold_mv + 27.5 * lsb_mv);
 
     $display("logic bench: %0d cases", cases);
     $display("failures = %0d", failures);

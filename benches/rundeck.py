@@ -162,7 +162,7 @@ def code_bits(code):
 
 
 IP = ("xip vdd vddd 0 vref clk rst_n ready p4 p3 p2 p1 p0\n"
-      "+ lclk lrst_n lcmp lcal leq lsl_en lt5 lt4 lt3 lt2 lt1 lt0 lready ortab_ip")
+      "+ lclk lrst_n lcmp ldead lcal leq lsl_en lt5 lt4 lt3 lt2 lt1 lt0 lready ortab_ip")
 
 
 def static_inputs(code=32):

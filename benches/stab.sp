@@ -21,7 +21,7 @@ xdac vdd 0 vg vbn na cal_b ld1 ld2 trim5 trim4 trim3 trim2 trim1 trim0 ortab_tri
 xkeep vdd 0 vg na nb kout cal cal_b ortab_keeper
 xsw vdd 0 cal cal_b eq eq_b na nb inp ld1 ld2_sw s2in kout_sw ortab_calsw
 xslice vdd 0 vbn ld2 s2in sl_en cmpo ortab_slicer
-xstart vdd 0 vg ortab_startup
+xstart vdd 0 vg dead ortab_startup
 xsel vdd 0 p4 p3 p2 p1 p0 vref
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ortab_ptatsel
@@ -39,6 +39,7 @@ ipcal 0 kout dc 0 ac 0
 
 * Boundary kit cells
 xbcmp lcmp cmpo vddd 0 sg13g2_buf_1
+xbdead ldead dead vddd 0 sg13g2_buf_1
 xbcal cal lcal vddd 0 sg13g2_buf_1
 xical cal_b cal vddd 0 sg13g2_inv_1
 xbeq eq leq vddd 0 sg13g2_buf_1

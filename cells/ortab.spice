@@ -1,6 +1,6 @@
 * ORTAB analog top
 .subckt ortab vdd vss vref ptat4 ptat3 ptat2 ptat1 ptat0 cal cal_b eq eq_b sl_en
-+ trim5 trim4 trim3 trim2 trim1 trim0 cmpo
++ trim5 trim4 trim3 trim2 trim1 trim0 cmpo dead
 
 * Core: DTMOSTs, R1/R2, sources, op-amp
 xcore vdd vss vg s2in inp na nb ld1 ld2 vbn
@@ -16,7 +16,7 @@ xsw vdd vss cal cal_b eq eq_b na nb inp ld1 ld2 s2in kout ortab_calsw
 xslice vdd vss vbn ld2 s2in sl_en cmpo ortab_slicer
 
 * Start-up
-xstart vdd vss vg ortab_startup
+xstart vdd vss vg dead ortab_startup
 
 * PTAT tap select
 xsel vdd vss ptat4 ptat3 ptat2 ptat1 ptat0 vref

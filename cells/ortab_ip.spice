@@ -1,15 +1,16 @@
 * ORTAB with its logic boundary
 .subckt ortab_ip vdd vddd vss vref clk rst_n ready ptat4 ptat3 ptat2 ptat1 ptat0
-+ lclk lrst_n lcmp lcal leq lsl_en ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lready
++ lclk lrst_n lcmp ldead lcal leq lsl_en ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0 lready
 
 * Analog top first, so that a seed draws the same die in every deck
 xtop vdd vss vref ptat4 ptat3 ptat2 ptat1 ptat0 cal cal_b eq eq_b sl_en
-+ trim5 trim4 trim3 trim2 trim1 trim0 cmpo ortab
++ trim5 trim4 trim3 trim2 trim1 trim0 cmpo dead ortab
 
 * Into the logic
 xbclk lclk clk vddd vss sg13g2_buf_1
 xbrst lrst_n rst_n vddd vss sg13g2_buf_1
 xbcmp lcmp cmpo vddd vss sg13g2_buf_1
+xbdead ldead dead vddd vss sg13g2_buf_1
 
 * From the logic
 xbcal cal lcal vddd vss sg13g2_buf_1

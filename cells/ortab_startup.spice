@@ -1,5 +1,5 @@
 * ORTAB start-up
-.subckt ortab_startup vdd vss vg
+.subckt ortab_startup vdd vss vg dead
 
 * sense: a copy of the core current
 * 1.2u/1u: W/L 1/5 of a branch source (36u/6u), about 1 uA at 27 C; the short L makes the
@@ -28,11 +28,14 @@ xcsn sn vss cap_cmim w=10u l=10u
 
 * two inverters square up sn
 * long L limits the crowbar current while sn crosses; the first one trips high (0.53-0.62
-* of vdd over the corners), so sn, which a fast ramp still lifts, keeps the pull-down on
-xmi1p pd sn vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xmi1n pd sn vss vss sg13_lv_nmos w=0.3u l=4u ng=1
-xmi2p pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-xmi2n pdb pd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+* of vdd over the corners), so sn, which a fast ramp still lifts, keeps the pull-down on.
+* The first one's output is the port dead, high while the core is below its threshold. The
+* logic reads it through one kit buffer, whose input adds about 2 fF to the 3 fF of the second
+* inverter's gates: the long NMOS pulls it down a little slower, and no threshold moves
+xmi1p dead sn vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xmi1n dead sn vss vss sg13_lv_nmos w=0.3u l=4u ng=1
+xmi2p pdb dead vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xmi2n pdb dead vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * pull-down on vg
 * A PMOS: its gate goes to vdd above a source at vg, 0.4-0.5 V of reverse drive, which

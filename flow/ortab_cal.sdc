@@ -36,3 +36,10 @@ set_output_delay -clock clk -min 0 $outputs
 set_input_delay -clock clk 0 [get_ports rst_n]
 set_max_delay 50 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# Dead-core flag
+# dead is asynchronous as well: it reaches the first synchroniser flop, and the clock gate's
+# latch, which takes it while clk is low. It keeps the same bound and no hold check
+set_input_delay -clock clk 0 [get_ports dead]
+set_max_delay 50 -ignore_clock_latency -from [get_ports dead]
+set_false_path -hold -from [get_ports dead]

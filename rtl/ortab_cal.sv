@@ -4,6 +4,7 @@ module ortab_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       dead,
     output logic       cal,
     output logic       eq,
     output logic       sl_en,
@@ -14,6 +15,10 @@ module ortab_cal (
   localparam int WaitCycles   = 64;
   localparam int BitCycles    = 4;
   localparam int SettleCycles = 32;
+  // Debounce of the dead-core flag: a flag seen on fewer edges is taken for a disturbance
+  // of a running core, and ignored. With the two synchroniser flops, ready falls 5 to 6 us
+  // after the flag rises at 1 MHz, and a flag shorter than 3 us leaves it high.
+  localparam int DebounceCycles = 4;
   localparam logic [5:0] MidCode = 6'b100000;
 
   typedef enum logic [1:0] {
@@ -34,14 +39,25 @@ module ortab_cal (
   logic       eq_q,       eq_next;
   logic       ready_q,    ready_next;
 
+  logic [1:0] dead_sync;
+  logic [2:0] dead_count, dead_count_next;
+  logic       lost;
+  logic       gate_enable;
+
   logic [2:0] bit_index;
   logic [5:0] trim_now;
   logic [5:0] trim_next;
 
-  // Stop the clock once ready; rst_n low clears ready_q and so restarts it
+  // Stop the clock once ready; rst_n low clears ready_q and so restarts it. The raw flag
+  // opens it again, and it stays open until the synchroniser and the debounce are back at
+  // zero. A flag edge near a clk rise can leave the gate's latch late and cut a short gclk
+  // pulse, which is safe: in READY every register but dead_sync[0] holds its own value, and
+  // that one is the synchroniser's first flop.
+  assign gate_enable = ~ready_q | dead | (|dead_sync) | (|dead_count);
+
   ortab_cal_cg clock_gate (
       .clk   (clk),
-      .enable(~ready_q),
+      .enable(gate_enable),
       .gclk  (gclk)
   );
 
@@ -52,6 +68,26 @@ module ortab_cal (
   end
 
   assign core_rst_n = reset_sync[1];
+
+  // Synchronise the dead-core flag and count the edges that see it high
+  always_ff @(posedge gclk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      dead_sync  <= 2'b00;
+      dead_count <= '0;
+    end else begin
+      dead_sync  <= {dead_sync[0], dead};
+      dead_count <= dead_count_next;
+    end
+  end
+
+  always_comb begin
+    if (!dead_sync[1])                         dead_count_next = '0;
+    else if (dead_count == 3'(DebounceCycles)) dead_count_next = dead_count;
+    else                                       dead_count_next = dead_count + 3'd1;
+  end
+
+  // The edge that completes the debounce, and every edge after it while the flag stays high
+  assign lost = dead_count_next == 3'(DebounceCycles);
 
   // Hold the code in two's complement, so that mid-scale is the all-zero reset state.
   // Every register then resets to zero, which is also where a two-state simulator
@@ -106,6 +142,16 @@ module ortab_cal (
         count_next = count;
       end
     endcase
+
+    // Lost reference: drop ready and hold as in reset, then search afresh once the flag clears
+    if (lost) begin
+      phase_next = PHASE_WAIT;
+      count_next = '0;
+      trim_next  = MidCode;
+      cal_next   = 1'b0;
+      eq_next    = 1'b0;
+      ready_next = 1'b0;
+    end
 
     code_next = trim_next ^ MidCode;
   end

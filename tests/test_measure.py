@@ -171,3 +171,107 @@ def test_garbled_loop_file_fails(tmp_path):
 def test_post_script_fails_without_its_files(tmp_path, capsys):
     assert loopgain.main([str(tmp_path)]) == 1
     assert "Error" in capsys.readouterr().out
+
+
+# Supply step: two edges, each a dip or bump that decays back to the level before it
+def step_wave(first_mv, second_mv, tau=2e-6):
+    time = np.linspace(0, 60e-6, 60001)
+    value = np.full_like(time, 0.45)
+    for start, peak in ((10e-6, first_mv), (35e-6, second_mv)):
+        after = time >= start
+        value[after] += peak * 1e-3 * np.exp(-(time[after] - start) / tau)
+    return time, value
+
+
+def test_step_response_known_peak_sign_and_settling():
+    time, value = step_wave(-60, 0)
+    peak, settle = m.step_response(time, value, 10e-6, 35e-6, 1e-3)
+    # -60 mV decaying with 2 us reaches 1 mV after 2 us * ln 60
+    print(f"peak {peak * 1e3:.3f} mV, settle {settle * 1e6:.3f} us")
+    assert peak == pytest.approx(-60e-3, rel=1e-3)
+    assert settle == pytest.approx(2e-6 * math.log(60), rel=1e-2)
+
+
+def test_worst_step_picks_the_worse_edge_in_either_order():
+    for first, second in ((-60, 20), (20, -60)):
+        time, value = step_wave(first, second)
+        peak, settle = m.worst_step(time, value, [(10e-6, 35e-6), (35e-6, 60e-6)], 1e-3)
+        assert peak == pytest.approx(60e-3, rel=1e-3)
+        assert settle == pytest.approx(2e-6 * math.log(60), rel=1e-2)
+    # different time constants: the slower edge sets the settling, the larger one the peak
+    time, value = step_wave(-10, 0)
+    value[time >= 35e-6] += 5e-3 * np.exp(-(time[time >= 35e-6] - 35e-6) / 4e-6)
+    peak, settle = m.worst_step(time, value, [(10e-6, 35e-6), (35e-6, 60e-6)], 1e-3)
+    assert peak == pytest.approx(10e-3, rel=1e-3)
+    assert settle == pytest.approx(4e-6 * math.log(5), rel=1e-2)
+
+
+def test_step_response_fails_when_it_never_settles_or_has_no_data():
+    time, value = step_wave(-60, 0, tau=50e-6)
+    with pytest.raises(m.MeasureError):
+        m.step_response(time, value, 10e-6, 35e-6, 1e-3)
+    with pytest.raises(m.MeasureError):
+        m.step_response(time, value, 50e-6, 80e-6, 1e-3)
+    with pytest.raises(m.MeasureError):
+        m.step_response(time[:10], value[:5], 0, 1e-9, 1e-3)
+    garbled = value.copy()
+    garbled[20000] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.step_response(time, garbled, 10e-6, 35e-6, 1e-3)
+    with pytest.raises(m.MeasureError):
+        m.worst_step(time, value, [], 1e-3)
+
+
+# A flag on a supply that dips: high is above half of the instantaneous supply
+def flag_wave():
+    time = np.linspace(0, 100e-6, 10001)
+    supply = np.where((time > 40e-6) & (time < 60e-6), 0.7, 1.2)
+    flag = np.zeros_like(time)
+    flag[(time > 10e-6) & (time < 20e-6)] = 1
+    flag[(time > 30e-6) & (time < 70e-6)] = 1
+    flag[time > 80e-6] = 1
+    return time, flag * supply, supply
+
+
+def test_crossings_counts_rises_and_falls_against_a_moving_threshold():
+    time, flag, supply = flag_wave()
+    # the flag follows the dipping supply, so against half of it there is no edge in the dip
+    assert m.crossings(time, flag, supply / 2, 0, 100e-6) == (3, 2)
+    assert m.crossings(time, flag, supply / 2, 35e-6, 65e-6) == (0, 0)
+    # against a fixed 0.8 V the dip reads as a fall and a rise
+    assert m.crossings(time, flag, 0.8, 35e-6, 65e-6) == (1, 1)
+    # an inverted flag swaps them
+    assert m.crossings(time, supply - flag, supply / 2, 0, 100e-6) == (2, 3)
+
+
+def test_extra_edges_counts_every_fall_and_each_rise_after_the_first():
+    time, flag, supply = flag_wave()
+    assert m.extra_edges(time, flag, supply / 2, 0, 25e-6) == 1
+    assert m.extra_edges(time, flag, supply / 2, 0, 100e-6) == 4
+    assert m.extra_edges(time, flag, supply / 2, 15e-6, 100e-6) == 3
+    assert m.extra_edges(time, flag, supply / 2, 25e-6, 100e-6) == 2
+    one_rise = (time > 50e-6).astype(float) * supply
+    assert m.extra_edges(time, one_rise, supply / 2, 0, 100e-6) == 0
+
+
+def test_first_crossing_known_times_in_both_directions():
+    time, flag, supply = flag_wave()
+    assert m.first_crossing(time, flag, supply / 2, 25e-6, rising=True) == pytest.approx(30e-6, abs=0.02e-6)
+    assert m.first_crossing(time, flag, supply / 2, 25e-6, rising=False) == pytest.approx(70e-6, abs=0.02e-6)
+    ramp = np.linspace(0, 1, time.size)
+    assert m.first_crossing(time, ramp, 0.25, 0, rising=True) == pytest.approx(25e-6, rel=1e-6)
+    assert m.first_crossing(time, 1 - ramp, 0.25, 0, rising=False) == pytest.approx(75e-6, rel=1e-6)
+
+
+def test_crossing_measures_fail_on_missing_or_garbled_input():
+    time, flag, supply = flag_wave()
+    with pytest.raises(m.MeasureError):
+        m.first_crossing(time, flag, supply / 2, 85e-6, rising=False)
+    with pytest.raises(m.MeasureError):
+        m.crossings(time, flag, supply / 2, 50e-6, 150e-6)
+    with pytest.raises(m.MeasureError):
+        m.crossings(time, flag[:-1], supply / 2, 0, 50e-6)
+    with pytest.raises(m.MeasureError):
+        m.crossings(time, flag, np.full_like(time, np.nan), 0, 50e-6)
+    with pytest.raises(m.MeasureError):
+        m.extra_edges([], [], 0.6, 0, 1e-6)

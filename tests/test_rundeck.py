@@ -115,13 +115,38 @@ def test_progress_phase_and_code_at_another_supply(capsys):
 
 def test_trace_lines_of_the_deck():
     body = whole.transient_body(rundeck.Setting({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": ".",
-                                                  "SIGNOFF_VDD": "1.2"}))
+                                                  "SIGNOFF_VDD": "1.2"}), whole.STOP)
     lines = body.splitlines()
     trace = lines.index("trace v(lcal) v(ready) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)")
     assert lines[trace + 1] == "tran 10n 0.00017 0 50n"
     assert not any(line.startswith(("stop", "resume")) for line in lines)
     saved = next(line for line in lines if line.startswith("save ")).split()
     assert all(f"v({node})" in saved for node in whole.TRACED)
+
+
+def test_supplies_step_inside_the_range_on_the_nominal_die_only():
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": ".", "SIGNOFF_VDD": "1.2"}
+    assert whole.stepped(rundeck.Setting(environment))
+    assert whole.stepped(rundeck.Setting(environment | {"SIGNOFF_SEED": "0"}))
+    assert not whole.stepped(rundeck.Setting(environment | {"SIGNOFF_SEED": "3"}))
+    with pytest.raises(MeasureError):
+        whole.stepped(rundeck.Setting(environment | {"SIGNOFF_SEED": "three"}))
+
+    # 0.12 V toward the middle: down from 1.2 and 1.32 V, up from 1.08 V
+    assert whole.step_level(1.2) == pytest.approx(1.08)
+    assert whole.step_level(1.32) == pytest.approx(1.2)
+    assert whole.step_level(1.08) == pytest.approx(1.2)
+
+    # The stepped deck runs to END with both supplies on the same wave; a sample's deck stops at STOP
+    body = whole.transient_body(rundeck.Setting(environment | {"SIGNOFF_VDD": "1.08"}), whole.END)
+    lines = body.splitlines()
+    assert f"tran 10n {whole.END:g} 0 50n" in lines
+    vdd = next(line for line in lines if line.startswith("vdd vdd 0 pwl("))
+    vddd = next(line for line in lines if line.startswith("vddd vddd 0 pwl("))
+    assert vdd[len("vdd vdd"):] == vddd[len("vddd vddd"):]
+    levels = [float(word) for word in vdd.split("(")[1].rstrip(")").split()[1::2]]
+    assert levels == pytest.approx([0, 1.08, 1.08, 1.2, 1.2, 1.08, 1.08, 0.7, 0.7, 1.08])
+    assert "pwl(0 0 1e-05 1.2)" in whole.transient_body(rundeck.Setting(environment), whole.STOP)
 
 
 def test_cpu_seconds_of_a_process():

@@ -18,7 +18,7 @@ x1 vdd 0 vg s2in inp na nb ld1 ld2 vbn
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ortab_core
 xsw vdd 0 cal cal_b eq eq_b na nb inp ld1 ld2 s2in kout ortab_calsw
 xkp vdd 0 vg na nb kout cal cal_b ortab_keeper
-xsu vdd 0 vg ortab_startup
+xsu vdd 0 vg dead ortab_startup
 xsl vdd 0 vbn ld2 s2in sl_en cmpo ortab_slicer
 xps vdd 0 p4 p3 p2 p1 p0 vref
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
@@ -66,7 +66,7 @@ rp0 p0_s p0_a 1k
 * initial guess near the tt solution
 .nodeset v(vg)=0.69 v(na)=0.28 v(nb)=0.28 v(inp)=0.28 v(ld1)=0.33 v(ld2)=0.33 v(s2in)=0.33
 + v(vbn)=0.31 v(x1.vcp)=0.43 v(x1.sa)=0.88 v(x1.sb)=0.88 v(x1.tail)=0.65 v(x1.vbp)=0.68
-+ v(x1.nd2)=0.22 v(xsu.sn)=1.2 v(xsu.pd)=0 v(xsu.pdb)=1.2
++ v(x1.nd2)=0.22 v(xsu.sn)=1.2 v(dead)=0 v(xsu.pdb)=1.2
 
 .control
 set vsv = "$&vsupc"
