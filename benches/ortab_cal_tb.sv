@@ -322,8 +322,8 @@ module ortab_cal_tb;
 
   // Raise the dead-core flag between clock edges: ready, if high, holds through the synchroniser
   // and the debounce, then the logic clears it and holds at mid-code while the flag stays high.
-  // The flag falls after hold_cycles, with the slicer set to the next offset, and the edges
-  // are counted afresh: the search runs exactly as after a reset release.
+  // The flag falls after hold_cycles, with the slicer set to the next offset. The catch flop
+  // holds it for one more edge, and from there the search runs exactly as after a reset release.
   task automatic lose_reference(input int hold_cycles, input real next_offset);
     logic ready_was;
     int gated_edges = 0;
@@ -361,6 +361,9 @@ module ortab_cal_tb;
     @(negedge clk);
     #(FlagDelay);
     dead = 1'b0;
+    @(posedge clk);
+    #1 check(ready === 1'b0 && cal === 1'b0 && trim === 6'd32, "held on the edge after the flag",
+             $sformatf("ready %b cal %b trim %0d", ready, cal, trim));
     start_count();
   endtask
 
@@ -428,6 +431,82 @@ module ortab_cal_tb;
     check_still();
   endtask
 
+  // The flag as a train of short pulses, as the start-up circuit gives it at 85 C in a
+  // brown-out: ready falls within the debounce of the first, and a fresh search follows
+  task automatic pulse_train(input string name, input real period, input int pulses, input real first,
+                             input real second);
+    int since = 0;
+    int fall_edge = -1;
+
+    case_name = name;
+    cases++;
+    offset_mv = first;
+    pulse_reset();
+    run_to_ready();
+    check_code(1'b1);
+    offset_mv = second;
+    @(negedge clk);
+    #(FlagDelay);
+    fork
+      repeat (pulses) begin
+        dead = 1'b1;
+        #100;
+        dead = 1'b0;
+        #(period - 100.0);
+      end
+      repeat (LostEdge + 2) begin
+        @(posedge clk);
+        #1 since++;
+        if (ready !== 1'b1 && fall_edge < 0) fall_edge = since;
+      end
+    join
+    check(fall_edge > 0 && fall_edge <= LostEdge + 1, "ready falls within the debounce of the first pulse",
+          $sformatf("fell on edge %0d", fall_edge));
+    wait (dead === 1'b0 && !$isunknown(dead));
+    #(period);
+    since = 0;
+    while (ready !== 1'b1 && since < ReadyEdge + 8) begin
+      @(posedge clk);
+      #1 since++;
+    end
+    check(since >= ReadyEdge && since <= ReadyEdge + 2, "ready rises a search after the last pulse",
+          $sformatf("%0d edges", since));
+    check_code(1'b1);
+    check_still();
+  endtask
+
+  // One short flag while clk is high in READY, when the gate's latch is shut: the catch flop
+  // holds it for the synchroniser, nothing moves, and the gate closes again
+  task automatic short_flag_late(input string name, input real offset);
+    logic [5:0] trim_ready;
+    int changes = 0;
+    int gated_edges = 0;
+
+    case_name = name;
+    cases++;
+    offset_mv = offset;
+    pulse_reset();
+    run_to_ready();
+    check_code(1'b1);
+    trim_ready = trim;
+    fork
+      forever @(trim or eq or cal or sl_en or ready) changes++;
+      forever @(posedge dut.gclk) gated_edges++;
+    join_none
+    @(posedge clk);
+    #200;
+    dead = 1'b1;
+    #100;
+    dead = 1'b0;
+    repeat (LostEdge + 4) @(posedge clk);
+    #1;
+    disable fork;
+    check(gated_edges > 0, "the caught flag opens the clock gate", "no gated edge");
+    check(changes == 0 && ready === 1'b1 && trim === trim_ready, "nothing moves for one short flag",
+          $sformatf("%0d changes, ready %b, code %0d to %0d", changes, ready, trim_ready, trim));
+    check_still();
+  endtask
+
   real fraction[3];
 
   initial begin
@@ -472,7 +551,10 @@ module ortab_cal_tb;
     stop_clock("clock stopped high in CAL", CalStart + 13, 1'b1, threshold_mv - 2.5 * lsb_mv);
 
     // The dead-core flag: short, long in READY, in CAL, and from the reset release
-    short_flag("flags shorter than the debounce", DebounceCycles - 1, threshold_mv + 6.5 * lsb_mv);
+    short_flag("flags shorter than the debounce", DebounceCycles - 2, threshold_mv + 6.5 * lsb_mv);
+    pulse_train("flag as 100 ns pulses every 700 ns", 700.0, 12, threshold_mv - 11.5 * lsb_mv,
+                threshold_mv + 9.5 * lsb_mv);
+    short_flag_late("one 100 ns flag with clk high", threshold_mv + 2.5 * lsb_mv);
     flag_in_ready("flag in READY", 20, threshold_mv - 14.5 * lsb_mv, threshold_mv + 21.5 * lsb_mv);
     flag_in_ready("flag that clears as ready falls", 0, threshold_mv + 4.5 * lsb_mv,
                   threshold_mv + 4.5 * lsb_mv);

@@ -22,7 +22,7 @@ RESET_RELEASE = 15e-6
 # Ready rises near 136 us, and idd is averaged from 20 us after it to the stop
 STOP = 170e-6
 # On the nominal die the run goes on: vdd and vddd step by 0.12 V toward the middle of their range
-# and back, 1 us edges and 20 us holds, then dip to 0.7 V for 20 us. The logic takes about 125 us
+# and back, 1 us edges and 20 us holds, then dip to 0.7 V for 20 us. The logic takes up to 122 us
 # from the dip's end to its re-rise of ready, which END leaves room for.
 STEP = 0.12
 STEP_START = 175e-6
@@ -31,7 +31,7 @@ HOLD = 20e-6
 DIP = 0.7
 DIP_START = STEP_START + 2 * (EDGE + HOLD)
 DIP_END = DIP_START + EDGE + HOLD + EDGE
-END = DIP_END + 140e-6
+END = DIP_END + 130e-6
 BAND = 1e-3
 # Below about 0.3 V the kit buffer on ready drives no level (its output sits near half of vddd),
 # so the power-up edges of ready are counted from vddd at 0.5 V on

@@ -17,7 +17,7 @@ module ortab_cal (
   localparam int SettleCycles = 32;
   // Debounce of the dead-core flag: a flag seen on fewer edges is taken for a disturbance
   // of a running core, and ignored. With the two synchroniser flops, ready falls 5 to 6 us
-  // after the flag rises at 1 MHz, and a flag shorter than 3 us leaves it high.
+  // after the flag rises at 1 MHz, and a flag shorter than 2 us leaves it high.
   localparam int DebounceCycles = 4;
   localparam logic [5:0] MidCode = 6'b100000;
 
@@ -39,6 +39,7 @@ module ortab_cal (
   logic       eq_q,       eq_next;
   logic       ready_q,    ready_next;
 
+  logic       dead_seen;
   logic [1:0] dead_sync;
   logic [2:0] dead_count, dead_count_next;
   logic       lost;
@@ -48,12 +49,12 @@ module ortab_cal (
   logic [5:0] trim_now;
   logic [5:0] trim_next;
 
-  // Stop the clock once ready; rst_n low clears ready_q and so restarts it. The raw flag
-  // opens it again, and it stays open until the synchroniser and the debounce are back at
-  // zero. A flag edge near a clk rise can leave the gate's latch late and cut a short gclk
-  // pulse, which is safe: in READY every register but dead_sync[0] holds its own value, and
-  // that one is the synchroniser's first flop.
-  assign gate_enable = ~ready_q | dead | (|dead_sync) | (|dead_count);
+  // Stop the clock once ready; rst_n low clears ready_q and so restarts it. The flag opens
+  // it again, and it stays open until the flag's flops are back at zero. A flag edge near a
+  // clk rise can leave the gate's latch late and cut a short gclk pulse, which is safe: in
+  // READY every register but dead_seen and dead_sync[0] holds its own value, and those two
+  // take the asynchronous flag anyway.
+  assign gate_enable = ~ready_q | dead | dead_seen | (|dead_sync) | (|dead_count);
 
   ortab_cal_cg clock_gate (
       .clk   (clk),
@@ -69,13 +70,21 @@ module ortab_cal (
 
   assign core_rst_n = reset_sync[1];
 
-  // Synchronise the dead-core flag and count the edges that see it high
+  // Catch the flag, set at once and cleared by the first edge after it falls. At 85 C and
+  // 0.7 V the start-up circuit relaxes: the flag comes as pulses of about 100 ns every 0.7 us,
+  // which a synchroniser alone would mostly miss.
+  always_ff @(posedge gclk or posedge dead) begin
+    if (dead) dead_seen <= 1'b1;
+    else      dead_seen <= 1'b0;
+  end
+
+  // Synchronise the caught flag and count the edges that see it high
   always_ff @(posedge gclk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       dead_sync  <= 2'b00;
       dead_count <= '0;
     end else begin
-      dead_sync  <= {dead_sync[0], dead};
+      dead_sync  <= {dead_sync[0], dead_seen};
       dead_count <= dead_count_next;
     end
   end

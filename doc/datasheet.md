@@ -49,7 +49,7 @@ are schematics, and every digital net between them and the logic passes a kit st
 | `clk` | in | calibration clock, 1 MHz; it is gated off inside once `ready` is high |
 | `rst_n` | in | reset, active low; releasing it starts the calibration |
 | `ptat4..ptat0` | in | static R2 tap code, 10000 by default |
-| `ready` | out | high once the calibrated reference has settled |
+| `ready` | out | high once the calibrated reference has settled; low again while the core has lost its current |
 
 ## Operating conditions
 
@@ -79,6 +79,26 @@ samples (design review S2).
 `ready` rises on the 122nd clock edge after `rst_n` is released: 136 us after the start of a
 10 us supply ramp with `rst_n` released at 15 us, at every corner (CI run). Vref moves while the
 search runs, so use it once `ready` is high.
+
+### Loss of the reference
+
+The start-up circuit flags a dead core while the core carries less than about a fifth of its
+running current (17.6 to 25.3 % over the corners, row `start_release`). The flag reaches the
+logic through a kit buffer and two synchroniser flops, and it opens the clock gate by itself, so
+the logic sees it while `ready` is high. A flag that lasts 4 clock edges after the synchroniser
+clears `ready`, returns the trim code to mid-scale and holds the logic before CAL. Once the flag
+clears, the logic runs WAIT, CAL and SETTLE exactly as after a reset and raises `ready` again.
+
+| event | `ready` |
+|---|---|
+| flag shorter than 3 us | stays high; the clock gate closes again |
+| flag longer than 4 us | falls 5 to 6 clock cycles after the flag rises |
+| flag clears | rises again 121 to 122 clock cycles later, on a fresh search |
+| flag high after `rst_n` is released | stays low, and CAL waits until the flag clears |
+
+Treat `ready` low as "do not use Vref". The logic has no supply monitor of its own, so a
+brown-out that leaves the core some current, or the logic's state at a low `vddd`, is outside
+what this flag covers (see Limits and open items).
 
 ![Vref, the supplies, ready and the trim code at tt](whole_tt.png)
 
