@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""The whole circuit from a supply ramp, its logic in d_cosim: settling, ready, current and residual,
-then, on the nominal die, an in-range supply step and a brown-out in the same transient."""
+"""The whole circuit from a supply ramp, its logic in d_cosim, then a supply step and a brown-out."""
 
 import math
 import os

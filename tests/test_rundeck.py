@@ -113,6 +113,24 @@ def test_progress_phase_and_code_at_another_supply(capsys):
     assert progress.shown == 0 and capsys.readouterr().out == ""
 
 
+def test_progress_phase_after_ready_falls(capsys):
+    # READY, then ready low in the brown-out is WAIT again, then CAL and SETTLE of the new search
+    progress = whole.Progress(1.2, whole.END)
+
+    def point(time, cal, ready):
+        block = ["\tExecution trace", f"time: {time}", f"lcal: {cal}", f"ready: {ready}",
+                 "lt5: 1.2", "lt4: 0", "lt3: 0", "lt2: 0", "lt1: 0", "lt0: 0"]
+        assert all(progress(line) for line in block)
+
+    point(9e-5, 1.2, 0)
+    point(1.6e-4, 0, 1.2)
+    point(2.3e-4, 0, 0)
+    point(3.2e-4, 1.2, 0)
+    point(3.4e-4, 0, 0)
+    phases = [line.split(",")[1].split()[0] for line in capsys.readouterr().out.splitlines()]
+    assert phases == ["CAL", "READY", "WAIT", "CAL", "SETTLE"]
+
+
 def test_trace_lines_of_the_deck():
     body = whole.transient_body(rundeck.Setting({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": ".",
                                                   "SIGNOFF_VDD": "1.2"}), whole.STOP)

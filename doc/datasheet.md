@@ -80,31 +80,34 @@ samples (design review S2).
 10 us supply ramp with `rst_n` released at 15 us, at every corner (CI run). Vref moves while the
 search runs, so use it once `ready` is high.
 
-### Loss of the reference
-
-The start-up circuit flags a dead core while the core carries less than about a fifth of its
-running current (17.6 to 25.3 % over the corners, row `start_release`). The flag reaches the
-logic through a kit buffer and two synchroniser flops, and it opens the clock gate by itself, so
-the logic sees it while `ready` is high. A flag that lasts 4 clock edges after the synchroniser
-clears `ready`, returns the trim code to mid-scale and holds the logic before CAL. Once the flag
-clears, the logic runs WAIT, CAL and SETTLE exactly as after a reset and raises `ready` again.
-
-| event | `ready` |
-|---|---|
-| flag shorter than 3 us | stays high; the clock gate closes again |
-| flag longer than 4 us | falls 5 to 6 clock cycles after the flag rises |
-| flag clears | rises again 121 to 122 clock cycles later, on a fresh search |
-| flag high after `rst_n` is released | stays low, and CAL waits until the flag clears |
-
-Treat `ready` low as "do not use Vref". The logic has no supply monitor of its own, so a
-brown-out that leaves the core some current, or the logic's state at a low `vddd`, is outside
-what this flag covers (see Limits and open items).
-
 ![Vref, the supplies, ready and the trim code at tt](whole_tt.png)
 
 The whole circuit at tt from the supply ramp, the logic in d_cosim (CI run, `whole` at tt): code
 31, Vref 0.45013 V, a residual offset of 0.060 mV, `ready` at 136 us. Vref overshoots to 0.528 V
 at the end of the ramp.
+
+### Loss of the reference
+
+The start-up circuit flags a dead core while the core carries less than about a fifth of its
+running current (17.6 to 25.3 % over the corners, row `start_release`). The flag reaches the
+logic through a kit buffer, a flop that the flag sets and the next clock edge clears, so that a
+pulse shorter than a clock cycle is kept, and two synchroniser flops. It opens the clock gate by
+itself, so the logic sees it while `ready` is high. A flag seen on 4 edges after the synchroniser
+clears `ready`, returns the trim code to mid-scale and holds the logic before CAL. Once the flag
+clears, the logic runs WAIT, CAL and SETTLE exactly as after a reset and raises `ready` again.
+
+| event | `ready` |
+|---|---|
+| flag shorter than 2 us | stays high, and the clock gate closes again |
+| flag, or a train of flag pulses in every clock cycle, for more than 3 us | falls 5 to 6 clock cycles after the flag rises |
+| flag clears | rises again 122 to 123 clock cycles later, on a fresh search |
+| flag high after `rst_n` is released | stays low, and CAL waits until the flag clears |
+
+Treat `ready` low as "do not use Vref". In a brown-out of both supplies to 0.7 V for 20 us,
+`ready` fell 7.0 to 8.0 us after the dip began and rose again 107 to 122 us after the supplies
+came back, on the code of the power-up search (rows `brownout_ready_fall` and `brownout_rerise`;
+see Electrical characteristics). The logic has no supply monitor of its own, so a brown-out that
+leaves the core some current is outside what this flag covers (see Limits and open items).
 
 ## Electrical characteristics
 
@@ -130,11 +133,20 @@ fast passives), extracted core, CI run, unless the row says otherwise.
 | `ready`, from the ramp's start | every corner | 136 | at most 300 | us |
 | start-up, Vref within 1 % after a 1 us or 1 ms ramp | worst (ff_hot, 1 us) | 3.9 | at most 40 | us |
 | start-up from the zero-current state | worst (ss_cold) | 18.6 | at most 40 | us |
+| Vref peak in a 0.12 V supply step in 1 us inside the range | tt / ss_cold / ff_hot, run below | 60.3 / 64.1 / 55.7 | at most 20 (pending) | mV |
+| Vref back within 1 mV after that step | tt / ss_cold / ff_hot, run below | 6.7 / 8.1 / 6.0 | at most 10 | us |
+| `ready` low, from the start of a brown-out to 0.7 V | tt / ss_cold / ff_hot, run below | 7.0 / 8.0 / 7.0 | at most 10 | us |
+| Vref at the re-rise of `ready` after the brown-out, against its running state | worst (ss_cold), run below | 0.0018 | at most 1 | % |
 | phase margin / gain margin of the reference loop, 10 pF | worst | 94.3 / 12.8 | at least 45 / 10 | deg / dB |
 | phase margin of the calibration keeper loop | worst | 96.7 | at least 45 | deg |
 | loop gain at DC | tt / ss_cold / ff_hot | 33.9 / 35.3 / 30.0 | reported | dB |
 | model against transistors on Vref | worst (ss_cold) | 0.56 | at most 2 | mV |
 | output impedance at 100 Hz | tt / ss_cold / ff_hot | 66.4 / 90.0 / 59.9 | reported | kOhm |
+
+The supply step and brown-out rows come from `signoff sim signoff/ortab.toml whole --corner C
+--samples 0` at each corner on commit 9cc22b0, before the core's supply rejection is mended, and
+CI has not run them yet. In the step `ready` made no edge at any corner, and after the brown-out
+the search found the same code as at power-up (31, 31 and 30).
 
 The noise is from `.noise` on the calibrated operating point: ngspice has no periodic noise
 analysis and its devices are silent in a transient, so the clocked part (which is stopped after
@@ -212,4 +224,10 @@ so it holds no DNL of the trim DAC, and in CAL it leaves out the keeper's own of
   hold at every corner.
 - The trim DAC, keeper, switches, slicer, start-up and tap select are not drawn; their wires are
   estimated loads.
+- The dead-core flag compares the core's current with a sink whose gates sit at vdd, so its
+  threshold falls with the supply. In the brown-out to 0.7 V of the run above, the flag cleared
+  before the supply came back: 18.8 us into the dip at tt with Vref at 0.22 V, and 6.5 us into it
+  at ff_hot with Vref at 0.12 V, so the new search's WAIT began at 0.7 V. A brown-out that outlasts WAIT's 64 us could let the
+  search run on the low supply, so hold `rst_n` low through such an event, from a supply monitor
+  of your own.
 - The open items of `signoff/pending` are listed there with their reasons.

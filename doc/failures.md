@@ -307,3 +307,19 @@ simulation is not (yet) supported with 'option KLU'", and the operating point of
 held at vdd, came from the transient fallback, which the bench refuses unchecked. `model` ran
 slower with it. KLU is kept in the `whole` transient alone, where the figures of the eight runs
 in CI matched the default solver's (design review H1).
+
+## Dead-core flag missed in a brown-out at ff_hot
+
+The first brown-out of `whole` (vdd and vddd at 0.7 V for 20 us after `ready`; `signoff sim
+signoff/ortab.toml whole --corner ff_hot --samples 0` on commit 3ac41dc) left `ready` high
+throughout at ff_hot while Vref fell to 0.118 V. At tt and ss_cold the start-up circuit's flag
+stayed high through the dip and `ready` fell 7.0 and 8.0 us after its start. At 85 C and 0.7 V
+the start-up circuit relaxes instead: the pull-down on vg kicks the core, the sensed current
+crosses the threshold, the flag clears and the core sags again, so the flag came as pulses of 0.1
+to 0.15 us every 0.7 us for 4.8 us. The synchroniser sampled few of them and the debounce never
+completed. The logic now catches the flag in a flop that the flag sets asynchronously and the
+next clock edge clears, ahead of the synchroniser, and that flop also holds the clock gate open.
+A train of such pulses is then seen on every edge, which the logic bench checks with 100 ns
+pulses every 700 ns. The next `whole` runs (commit 9cc22b0) gave `ready` falling 7.0 us after the
+start of the dip at ff_hot, 7.0 at tt and 8.0 at ss_cold, and the search after the dip found the
+power-up code at every corner.
