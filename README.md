@@ -131,20 +131,29 @@ Icarus Verilog, Python 3 with NumPy and pytest, a Python with KLayout's module n
 under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the locked
 limits, DRC, LVS and extraction included. Only a run whose last line
 is `SIGNOFF PASS` is signed off. The CI run above ended `SIGNOFF PASS` for both configurations;
-`signoff/pending` holds only the project's own records, each with its reason.
+`signoff/pending` holds the project's own records and any row not met yet, each with its reason.
 
-Run the nominal die at typical, from a 10 us supply ramp with the logic in d_cosim:
+Run the nominal die at typical, from a 10 us supply ramp with the logic in d_cosim, then through
+a supply step of 0.12 V and back, and a brown-out to 0.7 V for 20 us:
 
     make run
 
 It prints a line for every 5 us of simulated time, with the logic's phase (ramp until reset is
-released, then WAIT, CAL, SETTLE and READY), the trim code and ngspice's CPU time so far. It ends
-with Vref, the trim code, the ready time and the residual offset:
+released, then WAIT, CAL, SETTLE and READY, and WAIT again once the brown-out clears `ready`),
+the trim code and ngspice's CPU time so far. It ends with Vref, the trim code, the ready time and
+the residual offset at 170 us, and the code on which `ready` rose again after the brown-out:
 
-    whole:  85.0 us of 170 us, CAL    trim 010000, 59 s CPU
-    whole: 110.0 us of 170 us, SETTLE trim 011111, 83 s CPU
-    whole: 140.0 us of 170 us, READY  trim 011111, 105 s CPU
+    whole:  85.0 us of 369 us, CAL    trim 010000, 76 s CPU
+    whole: 140.0 us of 369 us, READY  trim 011111, 143 s CPU
+    whole: 225.0 us of 369 us, WAIT   trim 100000, 214 s CPU
+    whole: 330.0 us of 369 us, SETTLE trim 011111, 311 s CPU
+    whole: 365.0 us of 369 us, READY  trim 011111, 342 s CPU
     whole: Vref 0.450129 V at 170 us, trim code 31 (011111), ready at 136 us, residual 0.05981 mV
+    whole: after the brown-out ready re-rose with Vref 0.450129 V, trim code 31 (011111)
+
+These lines come from `signoff sim signoff/ortab.toml whole --corner tt --samples 0` on commit
+9cc22b0, which took 350 s of CPU (345 s in the transient) on a shared machine. The times below
+were measured before the step and the brown-out were added.
 
 On a clean clone of commit bd18bac, after its CI run, `make run` took 2 min 14 s of wall time and
 136 s of CPU time (127 s in the transient, extracted core) on an 8-core machine with nothing else
