@@ -196,6 +196,15 @@ def final_code(row, vddd):
     return sum(bit << (5 - index) for index, bit in enumerate(bits))
 
 
+def cut(table, stop):
+    """The rows of a wrdata table before stop, and a row at stop interpolated column by column."""
+    before = table[table[:, 0] < stop]
+    if len(before) < 2 or table[-1, 0] < stop:
+        raise MeasureError(f"the table does not span 0 to {stop:g} s")
+    last = [float(np.interp(stop, table[:, 0], table[:, k])) for k in range(table.shape[1])]
+    return np.vstack([before, last])
+
+
 def figure(name, scale, make):
     """Print one figure of the supply events, or why it can't be made; returns its value or None.
     A figure that is not printed fails its row."""
@@ -248,7 +257,7 @@ def main():
             raise MeasureError(f"the transient ends at {table[-1, 0]:.6g} s, short of {end:g} s")
 
         # The measuring window: power-up, calibration and the running state up to STOP
-        window = table[table[:, 0] <= STOP * (1 + 1e-9)]
+        window = cut(table, STOP)
         time, vref, supply, ready, na, nb, vddd = (window[:, k] for k in range(7))
         code = final_code(window[-1, 7:13], setting.vddd)
         t_ready = rise_time(time, ready, setting.vddd / 2)

@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -165,6 +166,16 @@ def test_supplies_step_inside_the_range_on_the_nominal_die_only():
     levels = [float(word) for word in vdd.split("(")[1].rstrip(")").split()[1::2]]
     assert levels == pytest.approx([0, 1.08, 1.08, 1.2, 1.2, 1.08, 1.08, 0.7, 0.7, 1.08])
     assert "pwl(0 0 1e-05 1.2)" in whole.transient_body(rundeck.Setting(environment), whole.STOP)
+
+
+def test_cut_ends_the_measuring_window_on_a_row_at_stop():
+    table = np.array([[0, 0.0, 1], [1e-6, 1.0, 1], [3e-6, 3.0, 0], [4e-6, 4.0, 0]])
+    window = whole.cut(table, 2e-6)
+    assert window[:, 0] == pytest.approx([0, 1e-6, 2e-6])
+    assert window[-1, 1:] == pytest.approx([2.0, 0.5])
+    assert whole.cut(table, 3e-6)[-1, 1] == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        whole.cut(table, 5e-6)
 
 
 def test_cpu_seconds_of_a_process():
