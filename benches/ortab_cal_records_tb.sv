@@ -9,6 +9,7 @@ module ortab_cal_records_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       cmp;
+  logic       dead = 1'b0;
   logic       cal, eq, sl_en, ready;
   logic [5:0] trim;
   real        temp_c, vdd;
@@ -26,6 +27,7 @@ module ortab_cal_records_tb;
       .clk  (clk),
       .rst_n(rst_n),
       .cmp  (cmp),
+      .dead (dead),
       .cal  (cal),
       .eq   (eq),
       .sl_en(sl_en),
