@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Plot of the whole circuit from its supply ramp: Vref, ready and the trim code."""
+"""Plot of the whole circuit from its supply ramp through the supply step and the brown-out: Vref,
+ready, the dead-core flag and the trim code."""
 
 import sys
 from pathlib import Path
@@ -20,10 +21,10 @@ def main():
         print(f"error: {source} is missing: run make run first")
         return 1
 
-    # Read the wrdata table: time, vref, i(vdd), ready, na, nb, vddd, trim5..trim0
+    # Read the wrdata table: time, vref, i(vdd), ready, na, nb, vddd, trim5..trim0, ldead, lready
     table = np.loadtxt(source)
-    if table.ndim != 2 or table.shape[1] != 13:
-        print(f"error: {source} does not hold the 13 columns of whole_tran.txt")
+    if table.ndim != 2 or table.shape[1] != 15:
+        print(f"error: {source} does not hold the 15 columns of whole_tran.txt")
         return 1
     time = table[:, 0] * 1e6
     vddd = table[:, 6]
@@ -35,6 +36,7 @@ def main():
     top.plot(time, table[:, 1], label="vref")
     top.plot(time, vddd, label="vdd, vddd", linestyle=":")
     top.plot(time, table[:, 3], label="ready", linestyle="--")
+    top.plot(time, table[:, 13], label="dead flag", linewidth=0.8)
     top.set_ylabel("V")
     top.legend(loc="center right", fontsize=8)
     top.grid(alpha=0.3)
