@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -113,15 +114,68 @@ def test_progress_phase_and_code_at_another_supply(capsys):
     assert progress.shown == 0 and capsys.readouterr().out == ""
 
 
+def test_progress_phase_after_ready_falls(capsys):
+    # READY, then ready low in the brown-out is WAIT again, then CAL and SETTLE of the new search
+    progress = whole.Progress(1.2, whole.END)
+
+    def point(time, cal, ready):
+        block = ["\tExecution trace", f"time: {time}", f"lcal: {cal}", f"ready: {ready}",
+                 "lt5: 1.2", "lt4: 0", "lt3: 0", "lt2: 0", "lt1: 0", "lt0: 0"]
+        assert all(progress(line) for line in block)
+
+    point(9e-5, 1.2, 0)
+    point(1.6e-4, 0, 1.2)
+    point(2.3e-4, 0, 0)
+    point(3.2e-4, 1.2, 0)
+    point(3.4e-4, 0, 0)
+    phases = [line.split(",")[1].split()[0] for line in capsys.readouterr().out.splitlines()]
+    assert phases == ["CAL", "READY", "WAIT", "CAL", "SETTLE"]
+
+
 def test_trace_lines_of_the_deck():
     body = whole.transient_body(rundeck.Setting({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": ".",
-                                                  "SIGNOFF_VDD": "1.2"}))
+                                                  "SIGNOFF_VDD": "1.2"}), whole.STOP)
     lines = body.splitlines()
     trace = lines.index("trace v(lcal) v(ready) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)")
     assert lines[trace + 1] == "tran 10n 0.00017 0 50n"
     assert not any(line.startswith(("stop", "resume")) for line in lines)
     saved = next(line for line in lines if line.startswith("save ")).split()
     assert all(f"v({node})" in saved for node in whole.TRACED)
+
+
+def test_supplies_step_inside_the_range_on_the_nominal_die_only():
+    environment = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": ".", "SIGNOFF_VDD": "1.2"}
+    assert whole.stepped(rundeck.Setting(environment))
+    assert whole.stepped(rundeck.Setting(environment | {"SIGNOFF_SEED": "0"}))
+    assert not whole.stepped(rundeck.Setting(environment | {"SIGNOFF_SEED": "3"}))
+    with pytest.raises(MeasureError):
+        whole.stepped(rundeck.Setting(environment | {"SIGNOFF_SEED": "three"}))
+
+    # 0.12 V toward the middle: down from 1.2 and 1.32 V, up from 1.08 V
+    assert whole.step_level(1.2) == pytest.approx(1.08)
+    assert whole.step_level(1.32) == pytest.approx(1.2)
+    assert whole.step_level(1.08) == pytest.approx(1.2)
+
+    # The stepped deck runs to END with both supplies on the same wave; a sample's deck stops at STOP
+    body = whole.transient_body(rundeck.Setting(environment | {"SIGNOFF_VDD": "1.08"}), whole.END)
+    lines = body.splitlines()
+    assert f"tran 10n {whole.END:g} 0 50n" in lines
+    vdd = next(line for line in lines if line.startswith("vdd vdd 0 pwl("))
+    vddd = next(line for line in lines if line.startswith("vddd vddd 0 pwl("))
+    assert vdd[len("vdd vdd"):] == vddd[len("vddd vddd"):]
+    levels = [float(word) for word in vdd.split("(")[1].rstrip(")").split()[1::2]]
+    assert levels == pytest.approx([0, 1.08, 1.08, 1.2, 1.2, 1.08, 1.08, 0.7, 0.7, 1.08])
+    assert "pwl(0 0 1e-05 1.2)" in whole.transient_body(rundeck.Setting(environment), whole.STOP)
+
+
+def test_cut_ends_the_measuring_window_on_a_row_at_stop():
+    table = np.array([[0, 0.0, 1], [1e-6, 1.0, 1], [3e-6, 3.0, 0], [4e-6, 4.0, 0]])
+    window = whole.cut(table, 2e-6)
+    assert window[:, 0] == pytest.approx([0, 1e-6, 2e-6])
+    assert window[-1, 1:] == pytest.approx([2.0, 0.5])
+    assert whole.cut(table, 3e-6)[-1, 1] == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        whole.cut(table, 5e-6)
 
 
 def test_cpu_seconds_of_a_process():
