@@ -176,6 +176,23 @@ def first_crossing(time, value, threshold, start, rising):
     return float(time[k - 1] + fraction * (time[k] - time[k - 1]))
 
 
+def ready_while_lost(time, vref, ready, threshold, reference, band, start, stop):
+    """Time within start..stop during which ready is above threshold (a number or an array) while
+    vref is more than band (a fraction) away from reference, summed over the samples' intervals."""
+    time, vref, inside = _window(time, vref, start, stop)
+    ready = np.asarray(ready, dtype=float)
+    if ready.shape != time.shape:
+        raise MeasureError(f"ready has {ready.shape} points against {time.shape} of time")
+    threshold = np.broadcast_to(np.asarray(threshold, dtype=float), ready.shape)
+    if not (np.all(np.isfinite(ready)) and np.all(np.isfinite(threshold))):
+        raise MeasureError("ready or its threshold holds a number that is not finite")
+    if not (np.isfinite(reference) and reference > 0 and 0 < band < 1):
+        raise MeasureError(f"reference {reference!r} or band {band!r} is out of range")
+    bad = (ready > threshold) & (np.abs(vref - reference) > band * reference)
+    span = np.diff(time[inside])
+    return float(np.sum(span * bad[inside][:-1]))
+
+
 def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
     """Loop gain from the two runs of a Tian probe.
 

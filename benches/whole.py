@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, average, crossings, end_error_pct, extra_edges, first_crossing,  # noqa: E402
-                     read_columns, rise_time, settled, worst_step)
+                     read_columns, ready_while_lost, rise_time, settled, worst_step)
 from rundeck import IP, ROOT, Setting, check_running, deck, printed, run, running_state  # noqa: E402
 
 RAMP = 10e-6
@@ -21,16 +21,24 @@ RESET_RELEASE = 15e-6
 # Ready rises near 136 us, and idd is averaged from 20 us after it to the stop
 STOP = 170e-6
 # On the nominal die the run goes on: vdd and vddd step by 0.12 V toward the middle of their range
-# and back, 1 us edges and 20 us holds, then dip to 0.7 V for 20 us. The logic takes up to 122 us
-# from the dip's end to its re-rise of ready, which END leaves room for.
+# and back, 1 us edges and 20 us holds; then sag to 0.7 V for 20 us, where the core keeps its
+# reference within a few per cent, and 10 us later fall to 0 V for 20 us, where it loses it and the
+# logic's reset pin, through its buffer on vddd, clears the logic. The logic takes up to 122 us from the return of the supplies to
+# its re-rise of ready, which END leaves room for.
 STEP = 0.12
 STEP_START = 175e-6
 EDGE = 1e-6
 HOLD = 20e-6
-DIP = 0.7
-DIP_START = STEP_START + 2 * (EDGE + HOLD)
+SAG = 0.7
+SAG_START = STEP_START + 2 * (EDGE + HOLD)
+SAG_END = SAG_START + EDGE + HOLD + EDGE
+WATCH = 10e-6
+DIP = 0.0
+DIP_START = SAG_END + WATCH
 DIP_END = DIP_START + EDGE + HOLD + EDGE
 END = DIP_END + 130e-6
+# Vref counts as lost while it is more than 1 % from its value before the sag
+LOST = 0.01
 BAND = 1e-3
 # Below about 0.3 V the kit buffer on ready drives no level (its output sits near half of vddd),
 # so the power-up edges of ready are counted from vddd at 0.5 V on
@@ -67,6 +75,7 @@ def supply_wave(level):
     """pwl points of one supply: the ramp, the in-range step and back, the brown-out and back."""
     points = [(0, 0), (RAMP, level), (STEP_START, level), (STEP_START + EDGE, step_level(level)),
               (STEP_START + EDGE + HOLD, step_level(level)), (STEP_START + 2 * EDGE + HOLD, level),
+              (SAG_START, level), (SAG_START + EDGE, SAG), (SAG_END - EDGE, SAG), (SAG_END, level),
               (DIP_START, level), (DIP_START + EDGE, DIP), (DIP_END - EDGE, DIP), (DIP_END, level)]
     return " ".join(f"{time:g} {value:g}" for time, value in points)
 
@@ -74,7 +83,7 @@ def supply_wave(level):
 def transient_body(setting, end):
     if end > STOP:
         supplies = [
-            "* supplies ramp together in 10 us, then step by 0.12 V and back, then dip to 0.7 V and back",
+            "* supplies ramp together in 10 us, step by 0.12 V and back, sag to 0.7 V and back, fall to 0 V and back",
             f"vdd vdd 0 pwl({supply_wave(setting.vdd)})",
             f"vddd vddd 0 pwl({supply_wave(setting.vddd)})",
         ]
@@ -98,10 +107,11 @@ def transient_body(setting, end):
         "rclk clock clk 1k",
         f"vrst reset 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 5e-9:g} {setting.vddd})",
         "rrst reset rst_n 1k",
-        "* calibration logic; d_cosim takes its node lists MSB first. The bridges keep the thresholds",
-        "* and levels of the nominal vddd through the brown-out, because d_cosim has no supply.",
+        "* calibration logic; d_cosim takes its node lists MSB first. d_cosim has no supply, so the",
+        "* inputs are read at a quarter of the nominal vddd, where the kit buffers' outputs still cross",
+        "* it with vddd at 0.7 V in the sag, and the outputs keep the nominal levels.",
         "aadc [ldead lcmp lrst_n lclk] [d_dead d_cmp d_rst_n d_clk] bridge_in",
-        f".model bridge_in adc_bridge(in_low={setting.vddd / 2} in_high={setting.vddd / 2} rise_delay=50p fall_delay=50p)",
+        f".model bridge_in adc_bridge(in_low={setting.vddd / 4} in_high={setting.vddd / 4} rise_delay=50p fall_delay=50p)",
         "alogic [d_dead d_cmp d_rst_n d_clk] [d_gclk " + " ".join(f"d_{name}" for name in OUTPUTS) + "] ortab_logic",
         f'.model ortab_logic d_cosim(simulation="{LIBRARY}" delay=300p)',
         "adac [" + " ".join(f"d_{name}" for name in OUTPUTS) + "] [" + " ".join(f"q_{name}" for name in OUTPUTS) + "] bridge_out",
@@ -115,7 +125,9 @@ def transient_body(setting, end):
         "* trace prints each time point for the progress lines and leaves the time steps alone, where a",
         "* stop and resume would change them",
         "trace " + " ".join(f"v({node})" for node in TRACED),
-        f"tran 10n {end:g} 0 50n",
+        "* A largest step of 20 ns: with 50 ns KLU stopped on \"timestep too small\" as the core came",
+        "* up at ss_cold",
+        f"tran 10n {end:g} 0 20n",
         "set wr_singlescale",
         "wrdata whole_tran.txt " + " ".join(vectors()),
         ".endc",
@@ -217,22 +229,34 @@ def figure(name, scale, make):
     return value
 
 
-def supply_events(time, vref, ready, vddd, recal, vref_dc):
-    """Figures of the step and the brown-out on the nominal die. Ready is read against half of the
-    instantaneous vddd, as the user's logic on vddd reads the pin."""
+def supply_events(time, vref, ready, vddd, logic_ready, recal, vref_dc):
+    """Figures of the step, the sag and the brown-out on the nominal die. Ready is read against half
+    of the instantaneous vddd, as the user's logic on vddd reads the pin; the fall in the brown-out,
+    where the pin has no supply, is the logic's own ready (lready)."""
     half = vddd / 2
     back = STEP_START + EDGE + HOLD
-    windows = [(STEP_START, back), (back, DIP_START)]
+    windows = [(STEP_START, back), (back, SAG_START)]
     figure("step_peak_mv", 1e3, lambda: worst_step(time, vref, windows, math.inf)[0])
     figure("step_settle_us", 1e6, lambda: worst_step(time, vref, windows, BAND)[1])
-    figure("step_ready_edges", 1, lambda: sum(crossings(time, ready, half, STEP_START, DIP_START)))
-    fall = figure("dip_ready_fall_us", 1e6, lambda: first_crossing(time, ready, half, DIP_START, rising=False) - DIP_START)
+    figure("step_ready_edges", 1, lambda: sum(crossings(time, ready, half, STEP_START, SAG_START)))
+
+    # The sag and the dip, each judged against Vref before the sag
+    before = average(time, vref, SAG_START - EDGE, SAG_START)
+    sag = (time >= SAG_START) & (time <= DIP_START)
+    figure("sag_vref_error_pct", 1, lambda: 100 * float(np.abs(vref[sag] - before).max()) / before)
+    figure("sag_ready_edges", 1, lambda: sum(crossings(time, ready, half, SAG_START, DIP_START)))
+    figure("sag_ready_lost_us", 1e6, lambda: ready_while_lost(time, vref, ready, half, before, LOST, SAG_START, DIP_START))
+    # The logic's own ready: its reset pin falls with vddd, and the flag covers a core that dies
+    # while the supplies stay up
+    fall = figure("dip_ready_fall_us", 1e6,
+                  lambda: first_crossing(time, logic_ready, float(half.max()), DIP_START, rising=False) - DIP_START)
     figure("vref_dip_min_v", 1, lambda: float(vref[(time >= DIP_START) & (time <= DIP_END)].min()))
+    figure("dip_ready_lost_us", 1e6, lambda: ready_while_lost(time, vref, ready, half, before, LOST, DIP_START, float(time[-1])))
     if fall is None:
         print("whole: ready did not fall in the brown-out, so it has no re-rise to judge", flush=True)
         return None
     rerise = figure("rerise_after_dip_us", 1e6,
-                    lambda: first_crossing(time, ready, half, DIP_START + fall, rising=True) - DIP_END)
+                    lambda: first_crossing(time, ready, half, max(DIP_START + fall, DIP_END), rising=True) - DIP_END)
     if rerise is None or vref_dc is None:
         return None
     vref_rerise = float(np.interp(DIP_END + rerise, time, vref))
@@ -303,7 +327,7 @@ def main():
                                                      running_state(setting, recal)))
             _, vref_dc, supply_dc = printed(dc, "offset_raw_mv", "vref_dc", "supply_dc_ua")
             check_running(vref_dc, supply_dc)
-        vref_rerise = supply_events(time, vref, ready, vddd, recal, vref_dc)
+        vref_rerise = supply_events(time, vref, ready, vddd, table[:, len(SAVED)], recal, vref_dc)
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

@@ -77,7 +77,9 @@ xm7 vg vg vdd vdd sg13_lv_pmos w=32.4u l=6u ng=4
 * gives back phase below the pole of vg: rppd 0.5u/20u, about 10 kOhm, gave 16 dB of gain margin
 * at tt and ff_hot, where 21 kOhm gave 11.6 and 12.5 dB
 xrz s2in cz vss rppd w=0.5u l=20u b=0
-* 84u x 84u MIM, about 10.5 pF: crossover near 0.5 MHz with the 4 uA tail
-xcc cz vss cap_cmim w=84u l=84u
+* two 84u x 42u MIMs, about 10.5 pF: crossover near 0.5 MHz with the 4 uA tail; the kit allows
+* 5625 um2 a device (MIM.g)
+xcca cz vss cap_cmim w=84u l=42u
+xccb cz vss cap_cmim w=84u l=42u
 
 .ends ortab_core

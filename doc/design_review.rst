@@ -4,8 +4,11 @@ ORTAB design review
 The plan was reviewed before any design work (R1 to R12), and a second reading of the plan and
 the specification added S1 and S2. A review of the first cut, with the nominal die run at
 crossings of the ranges, added V1 to V6. L1 to L3 record the calibration logic's own checks of
-R2 and R9 and its planted fault, M1 to M3 the model's, and P1 and P2 the drawn core's. H0 to H2
+R2 and R9 and its planted fault, M1 to M3 the model's, and G1 and G2 the drawn core's. H0 to H2
 record what kept CI from landing on a small or busy machine and the crossings that gave no figure.
+P1 to P3 record the supply rejection and the behaviour of ``ready`` when the reference is lost,
+which benches that the project did not have yet found weak; the drawn core's rows, called P1 and
+P2 before, are G1 and G2.
 Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it, with the figure that run gave. Unless a row
 says otherwise, figures are on the schematic, from the runs of ``signoff sim`` named in the row
@@ -355,7 +358,7 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
      - The ``[[fault]]`` entry expects ``model_agreement_tt``, the model row at tt, to fail. ``model`` at tt on a copy
        with the patch applied: ``vref_err_mv`` 45.8 (0.47 without it).
 
-   * - P1
+   * - G1
      - Layout: the n-well of the DTMOST array tied to vdd, as n-wells usually are, instead of vss,
        so that gate, drain and well of each DTMOST no longer share one node.
      - major
@@ -363,7 +366,7 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        ``tests/faults/dtmost_well_at_vdd.patch`` makes the slip in a copy.
      - ``signoff run signoff/ortab_core.toml`` in the CI run of commit ef11bcc: the fault is caught
        by LVS (faults 1 of 1).
-   * - P2
+   * - G2
      - Layout: the dummy resistors at the ends of the R1/R2 array shorted but tied to nothing, so
        their nets float at DC; the core's operating point then came only from ngspice's transient
        fallback, which was no equilibrium (a loop gain of 2.4 at 180 deg at ff_hot).

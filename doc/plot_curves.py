@@ -84,6 +84,20 @@ def plot_noise():
     save(figure, "noise.png")
 
 
+def plot_psrr():
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        data = table(find("psrr", corner, "psrr_curve.txt"), 2)
+        axis.semilogx(data[:, 0], data[:, 1], label=LABELS[corner])
+    axis.axhline(60, color="k", lw=0.6, ls=":")
+    axis.axhline(20, color="k", lw=0.6, ls=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection at vref (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    save(figure, "psrr.png")
+
+
 def plot_loop():
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -138,7 +152,7 @@ def main():
     if len(sys.argv) > 1:
         RUN = Path(sys.argv[1])
     try:
-        for plot in (plot_temperature, plot_supply, plot_noise, plot_loop, plot_spread):
+        for plot in (plot_temperature, plot_supply, plot_noise, plot_psrr, plot_loop, plot_spread):
             plot()
     except (PlotError, OSError, ValueError) as error:
         print(f"error: {error}")

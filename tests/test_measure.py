@@ -275,3 +275,46 @@ def test_crossing_measures_fail_on_missing_or_garbled_input():
         m.crossings(time, flag, np.full_like(time, np.nan), 0, 50e-6)
     with pytest.raises(m.MeasureError):
         m.extra_edges([], [], 0.6, 0, 1e-6)
+
+
+def test_ready_while_lost_counts_only_the_overlap():
+    # Vref 0.45 V leaves its 1 % band from 10 to 30 us; ready is high up to 17 us
+    time = np.linspace(0, 50e-6, 5001)
+    vref = np.where((time > 10e-6) & (time < 30e-6), 0.40, 0.45)
+    ready = np.where(time < 17e-6, 1.2, 0.0)
+    lost = m.ready_while_lost(time, vref, ready, 0.6, 0.45, 0.01, 0, 50e-6)
+    assert lost == pytest.approx(7e-6, abs=2e-8)
+
+
+def test_ready_while_lost_is_zero_when_ready_falls_first_or_vref_holds():
+    time = np.linspace(0, 50e-6, 5001)
+    vref = np.where((time > 10e-6) & (time < 30e-6), 0.40, 0.45)
+    ready_low = np.where(time < 5e-6, 1.2, 0.0)
+    assert m.ready_while_lost(time, vref, ready_low, 0.6, 0.45, 0.01, 0, 50e-6) == 0
+    # 0.5 % off is inside the band: ready high throughout is right
+    held = np.full_like(time, 0.45 * 0.995)
+    assert m.ready_while_lost(time, held, np.full_like(time, 1.2), 0.6, 0.45, 0.01, 0, 50e-6) == 0
+
+
+def test_ready_while_lost_reads_a_moving_threshold_and_either_sign():
+    # Vref 2 % high from 0 to 20 us; ready at 0.4 V is high against half of a 0.4 V supply
+    time = np.linspace(0, 40e-6, 4001)
+    vref = np.where(time < 20e-6, 0.459, 0.45)
+    supply = np.where(time < 20e-6, 0.4, 1.2)
+    ready = supply.copy()
+    lost = m.ready_while_lost(time, vref, ready, supply / 2, 0.45, 0.01, 0, 40e-6)
+    assert lost == pytest.approx(20e-6, abs=2e-8)
+    # against a fixed 0.6 V threshold the same ready reads low in the dip
+    assert m.ready_while_lost(time, vref, ready, 0.6, 0.45, 0.01, 0, 40e-6) == 0
+
+
+def test_ready_while_lost_refuses_bad_input():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(m.MeasureError):
+        m.ready_while_lost(time, np.full(11, 0.45), np.ones(10), 0.6, 0.45, 0.01, 0, 1e-6)
+    with pytest.raises(m.MeasureError):
+        m.ready_while_lost(time, np.full(11, np.nan), np.ones(11), 0.6, 0.45, 0.01, 0, 1e-6)
+    with pytest.raises(m.MeasureError):
+        m.ready_while_lost(time, np.full(11, 0.45), np.ones(11), 0.6, 0.0, 0.01, 0, 1e-6)
+    with pytest.raises(m.MeasureError):
+        m.ready_while_lost(time, np.full(11, 0.45), np.ones(11), 0.6, 0.45, 0.01, 0, 2e-6)

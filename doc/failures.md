@@ -323,3 +323,36 @@ A train of such pulses is then seen on every edge, which the logic bench checks 
 pulses every 700 ns. The next `whole` runs (commit 9cc22b0) gave `ready` falling 7.0 us after the
 start of the dip at ff_hot, 7.0 at tt and 8.0 at ss_cold, and the search after the dip found the
 power-up code at every corner.
+
+## Supply rejection: the second stage, then its cascode bias, then the PTAT select
+
+A new `psrr` bench (ripple on vdd, vddd and the pins tied high, calibrated die, 10 pF) gave 44.7 dB
+at 1 kHz and 6.7 dB at 100 kHz at tt on the extracted core of commit 8d952e8, against 60 and 20 dB.
+Every attempt below ran `signoff sim signoff/ortab.toml psrr --schematic --samples 0` at one corner.
+
+1. The current-source load of the second stage became a PMOS diode, a copy of the sources, and
+   the Miller capacitor moved from vg to vss (shunt compensation at s2in), so that vg follows vdd.
+   tt: 60.6 and 32.2 dB. The low-frequency figure was then set by xm6's own output conductance,
+   since its drain now swings with vdd: s2in moved 14 mV/V to hold the current. A cascode on xm6,
+   its gate on the first stage's tail node, gave 70.1 and 35.2 dB at tt and 71.3 and 35.1 at
+   ss_cold, but 54.4 dB at 1 kHz at ff_hot.
+2. At ff_hot, na and nb moved together by 0.32 mV/V: a common-mode change of the branch current.
+   The cascode gate vcp moved against vdd by 0.19 V/V, because part of its leg current came from a
+   sink with its gates at vdd. With that leg on the vbn copy alone through rhigh, vcp moved 0.06
+   V/V, but Vref still moved 1.9 mV/V. So this was not the main path at ff_hot.
+3. Holding each block's supply quiet in turn (a DC copy of vdd inside the analog top, at ff_hot)
+   found the path: with the PTAT select's supply quiet, 78 dB; with the trim DAC's, keeper's,
+   switches' or slicer's, within 1 dB of 54.3. Vref sat within 0.5 uV of its tap, so no current
+   ran through the switches; the supply reached Vref through the gate tunnelling current of the 31
+   switches that are on in the five-level tree, whose gates sit at vdd about 0.8 V above their
+   channels, into the R chain. Leaving out the PMOS switches gave 55.5 dB; narrowing the NMOS
+   switches to 1u and 0.5u gave 67.9 and 74.0 dB, but slowed the 10 pF output at ss_cold. The
+   select is now a one-hot decoder driving two levels of 4u NMOS switches, five of them on: 69.5
+   dB at ff_hot and 76.2 at ss_cold, with two switches in series instead of five.
+
+The new loop raised the noise at ff_hot from 79.7 to 80.8 uVrms (schematic), at the top of the
+band. A larger capacitor (84u x 84u) gave 80.2; a 4 uA tail, with the loads widened to keep their
+current density, gave 77.7. The gain margin then fell to 11.6 dB at tt; a 10 kOhm zero resistor
+in place of 21 kOhm gave 16.2 dB. The stab bench's fresh operating point failed at ss_cold with
+the shunt capacitor, from zero and from its node set alike; it now reaches each point by a
+temperature sweep from 27 C, as the DC benches do.
