@@ -130,15 +130,15 @@ class Core:
     def obstacle(self, x1, y1, x2, y2, net):
         self.obstacles.append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), net))
 
-    def miller_tab(self, channel):
-        """The Miller capacitor's Metal5 plate up to the vg bus."""
-        xm, ym, side = self.mim
-        tab = (xm + side / 2 - 3, xm + side / 2 + 3)
-        bus = self.buses[("top", "vg")]
-        self.box("Metal5", tab[0], ym + side, tab[1], bus + 0.4)
+    def plate_tab(self, channel):
+        """The compensation capacitor's Metal5 plate up to the vss bus."""
+        xm, ym, width, height = self.mim
+        tab = (xm + width / 2 - 3, xm + width / 2 + 3)
+        bus = self.buses[("top", "vss")]
+        self.box("Metal5", tab[0], ym + height, tab[1], bus + 0.4)
         for k in range(5):
             self.via(tab[0] + 0.6 + k * 1.2, bus, 4, 5)
-            self.landings.setdefault(("top", "vg"), []).append(tab[0] + 0.6 + k * 1.2)
+            self.landings.setdefault(("top", "vss"), []).append(tab[0] + 0.6 + k * 1.2)
 
     # Transistor rows
 
@@ -368,11 +368,11 @@ def build(netlist):
     pair_top = input_pair(core, devices, margin + 4, base)
     dtmost_top = dtmost_array(core, devices, margin + 4, pair_top + 2.0)
     pmos_right = pmos_block(core, devices, max(112.0, margin + 100.0), base)
-    mim_top = miller(core, devices, pmos_right + 4.0, base + 2.0)
+    mim_top = compensation(core, devices, pmos_right + 4.0, base + 2.0, dtmost_top)
 
     # Channels: buses on Metal4, one a net; vg and its bias nets kept apart from the first
     # stage's nodes by vss
-    preferred = ["vg", "vbp", "vcp", "rcp", "vdd", "sa", "sb", "t31", "tail", "nd2", "vbn", "vss",
+    preferred = ["vg", "vcp", "rcp", "vdd", "sa", "sb", "t31", "tail", "nd2", "vbn", "dm6", "vss",
                  "na", "inp", "nb", "ld1", "ld2", "s2in"]
     used = {"top": set(PORTS) | {"na", "nb", "nd2", "t31", "vss"}, "bottom": set()}
     for net, channel, *_ in core.terminals:
@@ -388,7 +388,7 @@ def build(netlist):
     top_channel = max(dtmost_top, mim_top) + 2.5
     for k, net in enumerate(used["top"]):
         core.buses[("top", net)] = top_channel + k * BUS_PITCH
-    core.miller_tab(top_channel)
+    core.plate_tab(top_channel)
 
     # Link the channels along the left margin
     for k, net in enumerate(n for n in used["bottom"] if n in used["top"]):
@@ -405,23 +405,25 @@ def build(netlist):
 
 
 def nmos_array(core, devices, x0, y0):
-    """xm3, xm4 and xm6 as equal units, xm3/xm4 in common centroid, dummies at both ends."""
+    """xm3, xm4 and xm6 as units of one length, xm3/xm4 in common centroid, xm6 beside them,
+    dummies at both ends; then xm6's cascode and the bias sinks."""
     w3, l3 = split(devices, "xm3", 2)
     w4, l4 = split(devices, "xm4", 2)
     w6, l6 = split(devices, "xm6", 6)
-    assert abs(w3 - w6) < 1e-6 and abs(w4 - w6) < 1e-6 and l3 == l4 == l6
-    nets = {"xm3": ("ld1", "ld1"), "xm4": ("ld2", "ld1"), "xm6": ("vg", "s2in"), "dummy": ("vss", "vss")}
+    assert abs(w3 - w4) < 1e-6 and l3 == l4 == l6
+    widths = {"xm3": w3, "xm4": w4, "xm6": w6, "dummy": w6}
+    nets = {"xm3": ("ld1", "ld1"), "xm4": ("ld2", "ld1"), "xm6": ("dm6", "s2in"), "dummy": ("vss", "vss")}
     order = ["dummy", "xm6", "xm3", "xm6", "xm4", "xm6", "xm6", "xm4", "xm6", "xm3", "xm6", "dummy"]
-    units = [unit("nmos", w6, l6, "vss", nets[name][0], nets[name][1], alone_g=True, alone_d=True) for name in order]
-    for name, drain in (("xmncp", "vcp"), ("xmnb", "vbn"), ("xmnbp", "vbp")):
+    units = [unit("nmos", widths[name], l6, "vss", nets[name][0], nets[name][1], alone_g=True, alone_d=True)
+             for name in order]
+    model, (drain, gate, source, body), params = devices["xm6c"]
+    units.append(unit("nmos", params["w"], params["l"], source, drain, gate, alone_g=True, alone_d=True))
+    for name, drain in (("xmncp", "vcp"), ("xmnb", "vbn")):
         w, l = split(devices, name, 1)
         units.append(unit("nmos", w, l, "vss", drain, "vbn", alone_d=True))
-    # Any further NMOS of the core, such as a series sink, in netlist order
-    for name in [n for n in devices if devices[n][0] == "sg13_lv_nmos" and n.startswith("xmcf")]:
-        model, (drain, gate, source, body), params = devices[name]
-        units.append(unit("nmos", params["w"], params["l"], source, drain, gate, alone_d=True))
     placed, right = core.mos_row(units, x0, y0, 2.0, "bottom")
-    core.groups["NMOS loads, second stage and bias"] = (x0 - 1.2, y0 - 0.7, right, y0 + placed[0]["w"] + 1.1)
+    top = max(unit["w"] for unit in placed)
+    core.groups["NMOS loads, second stage and bias"] = (x0 - 1.2, y0 - 0.7, right, y0 + top + 1.1)
     return right
 
 
@@ -508,8 +510,8 @@ def dtmost_array(core, devices, x0, y0):
 
 
 def pmos_block(core, devices, x0, y0):
-    """Sources, tail and vbn copy interdigitated on vg; cascodes in common centroid; xm7 beside
-    its diode; the vcp diode with its resistor."""
+    """Sources, tail and vbn copy interdigitated on vg; cascodes in common centroid; the vg diode
+    xm7 beside the vcp diode and its resistor."""
     def per_finger(name):
         model, nets, params = devices[name]
         return params["w"] / params["ng"], params["l"], int(params["ng"])
@@ -519,13 +521,12 @@ def pmos_block(core, devices, x0, y0):
     y = y0 + well + 2.5
     rights = []
 
-    # Bias row: vcp diode, vbp diode and xm7
+    # Bias row: vcp diode and the vg diode xm7
     wcp, lcp, _ = per_finger("xmcp")
-    wbp, lbp, _ = per_finger("xmbp")
     w7, l7, n7 = per_finger("xm7")
     vcp_source = devices["xmcp"][1][2]
-    row = [unit("pmos", wcp, lcp, vcp_source, "vcp", "vcp"), unit("pmos", wbp, lbp, "vdd", "vbp", "vbp")]
-    row += [unit("pmos", w7, l7, "vdd", "vg", "vbp") for _ in range(n7)]
+    row = [unit("pmos", wcp, lcp, vcp_source, "vcp", "vcp")]
+    row += [unit("pmos", w7, l7, "vdd", "vg", "vg") for _ in range(n7)]
     placed, right = core.mos_row(row, x, y, 2.0, "top")
     rights.append(right)
     y += max(u["h"] for u in placed) + 3.4
@@ -573,7 +574,7 @@ def pmos_block(core, devices, x0, y0):
         ends = []
         for k in range(segments):
             cx = rx + k * 2.0 + 0.25
-            core.pcell("rppd", {"w": f"{params['w']:g}u", "l": f"{length:g}u", "b": 0}, cx - params["w"] / 2, y0 + 2.0)
+            core.pcell(model, {"w": f"{params['w']:g}u", "l": f"{length:g}u", "b": 0}, cx - params["w"] / 2, y0 + 2.0)
             ends.append((cx, y0 + 2.0 - 0.28, y0 + 2.0 + length + 0.28))
         for k in range(segments - 1):
             at = 2 if k % 2 == 0 else 1
@@ -586,23 +587,36 @@ def pmos_block(core, devices, x0, y0):
     return wx2
 
 
-def miller(core, devices, x0, y0):
-    """Miller capacitor with its nulling resistor; the Metal5 plate is vg."""
-    model, nets, params = devices["xcc"]
-    side = params["w"]
-    xm, ym = x0 + 8.0, y0
-    core.pcell("cmim", {"w": f"{side:g}u", "l": f"{params['l']:g}u"}, xm, ym)
-    core.groups["Miller capacitor"] = (xm - 0.6, ym - 0.6, xm + side + 0.6, ym + side + 0.6)
+def compensation(core, devices, x0, y0, ceiling):
+    """Compensation capacitor with its zero resistor; the Metal5 plates are vss."""
+    gap = 2.0
+    plates = [devices[name][2] for name in sorted(devices) if name.startswith("xcc")]
+    width = max(params["w"] for params in plates)
+    height = sum(params["l"] for params in plates) + gap * (len(plates) - 1)
 
-    core.mim = (xm, ym, side)
+    # Lower the stack into the free corner over the bottom tie, so that its top stays under the
+    # DTMOST array's and the top channel does not move up
+    xm, ym = x0 + 8.0, max(3.0, min(y0, ceiling - height - 0.6))
 
-    # Nulling resistor beside the plate; its top reaches the top plate through a TopMetal1 strip
+    # One MIM for each xcc instance, stacked, their plates joined across the gaps
+    y = ym
+    for params in plates:
+        core.pcell("cmim", {"w": f"{params['w']:g}u", "l": f"{params['l']:g}u"}, xm, y)
+        if y > ym:
+            core.box("Metal5", xm - 0.6, y - gap, xm + params["w"] + 0.6, y)
+            core.box("TopMetal1", xm + 0.21, y - gap - 1.0, xm + 10.0, y + 1.0)
+        y += params["l"] + gap
+    core.groups["compensation capacitor"] = (xm - 0.6, ym - 0.6, xm + width + 0.6, ym + height + 0.6)
+
+    core.mim = (xm, ym, width, height)
+
+    # Zero resistor beside the plates; its top reaches the top plate through a TopMetal1 strip
     model, nets, params = devices["xrz"]
     length = params["l"]
-    island = (xm - 4.0, ym + side - 12.0)
+    island = (xm - 4.0, ym + height - 12.0)
     core.pcell("rppd", {"w": f"{params['w']:g}u", "l": f"{length:g}u", "b": 0}, island[0] - params["w"] / 2,
                island[1] - length - 0.28)
-    core.groups["nulling resistor"] = (island[0] - 0.45, island[1] - length - 0.9, island[0] + 0.45, island[1] + 0.3)
+    core.groups["zero resistor"] = (island[0] - 0.45, island[1] - length - 0.9, island[0] + 0.45, island[1] + 0.3)
     core.via(island[0], island[1], 1, 5)
     core.square("Metal5", island[0], island[1], 2.0)
     core.square("TopVia1", island[0], island[1], 0.42)
@@ -612,7 +626,7 @@ def miller(core, devices, x0, y0):
     core.via(bottom[0], bottom[1], 1, 2)
     core.box("Metal2", bottom[0] - 4.0, bottom[1] - 0.2, bottom[0] + 0.2, bottom[1] + 0.2)
     core.terminal("s2in", "top", bottom[0] - 4.0, bottom[0] - 1.0, bottom[1])
-    return ym + side + 0.6
+    return ym + height + 0.6
 
 
 def resistor_array(core, devices, x0, y0):
