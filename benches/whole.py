@@ -95,7 +95,9 @@ def transient_body(setting, end):
         ]
     return "\n".join([
         IP,
-        "* KLU solves this deck in 40 % of the CPU time of the default solver, to within nanovolts",
+        "* KLU solves this deck in 40 % of the CPU time of the default solver, to within nanovolts. Its",
+        "* largest step is 20 ns: at 50 ns KLU stopped on \"timestep too small\" as the core came up at",
+        "* ss_cold",
         ".options klu",
         *supplies,
         "cload vref 0 10p",
@@ -125,8 +127,6 @@ def transient_body(setting, end):
         "* trace prints each time point for the progress lines and leaves the time steps alone, where a",
         "* stop and resume would change them",
         "trace " + " ".join(f"v({node})" for node in TRACED),
-        "* A largest step of 20 ns: with 50 ns KLU stopped on \"timestep too small\" as the core came",
-        "* up at ss_cold",
         f"tran 10n {end:g} 0 20n",
         "set wr_singlescale",
         "wrdata whole_tran.txt " + " ".join(vectors()),

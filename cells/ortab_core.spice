@@ -68,7 +68,7 @@ xm4 ld2 ld1 vss vss sg13_lv_nmos w=5.3u l=10u ng=1
 xm6 dm6 s2in vss vss sg13_lv_nmos w=12u l=10u ng=2
 * cascode on the tail node (0.5 to 0.8 V over the corners, set by na): it holds xm6's drain while
 * vg follows vdd, which otherwise moved s2in by 14 mV/V and Vref by 0.9 mV/V at low frequency
-xm6c vg tail dm6 vss sg13_lv_nmos w=6u l=1u ng=1
+xm6c vg tail dm6 vss sg13_lv_nmos w=6u l=1u ng=2
 * 32.4u/6u: 0.9 of a source at the sources' L, so 4.5 uA
 xm7 vg vg vdd vdd sg13_lv_pmos w=32.4u l=6u ng=4
 

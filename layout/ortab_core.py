@@ -417,7 +417,8 @@ def nmos_array(core, devices, x0, y0):
     units = [unit("nmos", widths[name], l6, "vss", nets[name][0], nets[name][1], alone_g=True, alone_d=True)
              for name in order]
     model, (drain, gate, source, body), params = devices["xm6c"]
-    units.append(unit("nmos", params["w"], params["l"], source, drain, gate, alone_g=True, alone_d=True))
+    units.append(unit("nmos", params["w"] / params["ng"], params["l"], source, drain, gate, ng=int(params["ng"]),
+                      alone_g=True, alone_d=True))
     for name, drain in (("xmncp", "vcp"), ("xmnb", "vbn")):
         w, l = split(devices, name, 1)
         units.append(unit("nmos", w, l, "vss", drain, "vbn", alone_d=True))
