@@ -137,7 +137,7 @@ def test_trace_lines_of_the_deck():
                                                   "SIGNOFF_VDD": "1.2"}), whole.STOP)
     lines = body.splitlines()
     trace = lines.index("trace v(lcal) v(ready) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)")
-    assert lines[trace + 1] == "tran 10n 0.00017 0 20n"
+    assert lines[trace + 1] == "tran 10n 0.00017 0 5e-08"
     assert not any(line.startswith(("stop", "resume")) for line in lines)
     saved = next(line for line in lines if line.startswith("save ")).split()
     assert all(f"v({node})" in saved for node in whole.TRACED)
@@ -159,7 +159,7 @@ def test_supplies_step_inside_the_range_on_the_nominal_die_only():
     # The stepped deck runs to END with both supplies on the same wave; a sample's deck stops at STOP
     body = whole.transient_body(rundeck.Setting(environment | {"SIGNOFF_VDD": "1.08"}), whole.END)
     lines = body.splitlines()
-    assert f"tran 10n {whole.END:g} 0 20n" in lines
+    assert f"tran 10n {whole.END:g} 0 2e-08" in lines
     vdd = next(line for line in lines if line.startswith("vdd vdd 0 pwl("))
     vddd = next(line for line in lines if line.startswith("vddd vddd 0 pwl("))
     assert vdd[len("vdd vdd"):] == vddd[len("vddd vddd"):]

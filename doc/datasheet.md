@@ -49,7 +49,7 @@ are schematics, and every digital net between them and the logic passes a kit st
 | `clk` | in | calibration clock, 1 MHz; it is gated off inside once `ready` is high |
 | `rst_n` | in | reset, active low; releasing it starts the calibration |
 | `ptat4..ptat0` | in | static R2 tap code, 10000 by default |
-| `ready` | out | high once the calibrated reference has settled; low again while the core has lost its current |
+| `ready` | out | high once the calibrated reference has settled; low again after the core has lost its current or the supplies have fallen to 0 V |
 
 ## Operating conditions
 
@@ -88,13 +88,21 @@ at the end of the ramp.
 
 ### Loss of the reference
 
+The core's second stage drives the sources' gate `vg` from a PMOS diode, so `vg` follows `vdd` and
+Vref holds through supply steps and sags. In a 0.12 V step of both supplies in 1 us inside the
+range, Vref moved by less than 1 mV, and `ready` made no edge. In a sag of both supplies to 0.7 V
+for 20 us, Vref stays within a few per cent and `ready` stays high (rows `sag_error`, `sag_lost`;
+figures under Electrical characteristics).
+
 The start-up circuit flags a dead core while the core carries less than about a fifth of its
-running current (17.6 to 25.3 % over the corners, row `start_release`). The flag reaches the
+running current (17.2 to 25.1 % over the corners, row `start_release`). The flag reaches the
 logic through a kit buffer, a flop that the flag sets and the next clock edge clears, so that a
 pulse shorter than a clock cycle is kept, and two synchroniser flops. It opens the clock gate by
 itself, so the logic sees it while `ready` is high. A flag seen on 4 edges after the synchroniser
 clears `ready`, returns the trim code to mid-scale and holds the logic before CAL. Once the flag
 clears, the logic runs WAIT, CAL and SETTLE exactly as after a reset and raises `ready` again.
+`rst_n` passes a kit buffer on `vddd`, so a supply that falls to 0 V clears the logic as a reset
+does, and the calibration runs again once the supplies are back.
 
 | event | `ready` |
 |---|---|
@@ -102,12 +110,13 @@ clears, the logic runs WAIT, CAL and SETTLE exactly as after a reset and raises 
 | flag, or a train of flag pulses in every clock cycle, for more than 3 us | falls 5 to 6 clock cycles after the flag rises |
 | flag clears | rises again 122 to 123 clock cycles later, on a fresh search |
 | flag high after `rst_n` is released | stays low, and CAL waits until the flag clears |
+| supplies fall to 0 V | falls with the supplies, and rises again 122 clock cycles after they return |
 
-Treat `ready` low as "do not use Vref". In a brown-out of both supplies to 0.7 V for 20 us,
-`ready` fell 7.0 to 8.0 us after the dip began and rose again 107 to 122 us after the supplies
-came back, on the code of the power-up search (rows `brownout_ready_fall` and `brownout_rerise`;
-see Electrical characteristics). The logic has no supply monitor of its own, so a brown-out that
-leaves the core some current is outside what this flag covers (see Limits and open items).
+Treat `ready` low as "do not use Vref". A supply held between about 0.3 and 0.5 V is not covered:
+the core loses its current there while the start-up circuit, on the same low supply, raises no
+flag, and the tap switches hold Vref on its load. At 0.4 V and ff_hot Vref fell 9.5 % with
+`ready` high (design review P3, `signoff/pending`). Hold `rst_n` low from your own supply monitor
+if your supply can stay in that window.
 
 ## Electrical characteristics
 
@@ -174,6 +183,13 @@ and with the best PTAT code (14) at tt (rows `tc`, `tc_best`).
 ![Vref against the supply](vref_supply.png)
 
 Vref while `vdd`, `vddd` and the pins tied high ramp down from 1.2 V at 50 V/s (row `headroom`).
+
+![Supply rejection at vref](psrr.png)
+
+Rejection of a ripple on `vdd`, `vddd` and the pins tied high, at `vref` with its 10 pF, after
+calibration (rows `psrr_1k`, `psrr_100k`). Below about 5 kHz it is set by the loop gain and the
+second stage's cascode; above, `vg` follows `vdd` through the diode load and the output's RC
+through the tap switches filters the rest.
 
 ![Output noise spectrum](noise.png)
 

@@ -356,3 +356,35 @@ current density, gave 77.7. The gain margin then fell to 11.6 dB at tt; a 10 kOh
 in place of 21 kOhm gave 16.2 dB. The stab bench's fresh operating point failed at ss_cold with
 the shunt capacitor, from zero and from its node set alike; it now reaches each point by a
 temperature sweep from 27 C, as the DC benches do.
+
+## A brown-out that no longer loses the reference
+
+The brown-out of `whole` was first a dip of vdd and vddd to 0.7 V for 20 us, where the core before
+its supply rejection was mended lost Vref (0.19 V). On the mended core (`whole --schematic` at the
+three corners) Vref stayed within 0.47 % at tt and 2.3 % at ss_cold at 0.7 V, and `ready` stayed
+high, so the rows on `ready`'s fall and re-rise had no value. Dips to 0.5 V and 0.4 V did not
+raise the dead-core flag either: below about 0.8 V the tap switches, NMOS with their gates at vdd,
+turn off and hold Vref on its 10 pF, while the start-up circuit on the same low supply no longer
+flags the dying core. At 0.4 V and ff_hot Vref still fell 9.5 % with `ready` high for 21 us. The
+transient now sags to 0.7 V, judged by the time `ready` stays high while Vref is more than 1 % off,
+and then falls to 0 V, where the reset pin's buffer on vddd clears the logic; the window between
+about 0.3 and 0.5 V is on the pending list (design review P3). The logic's input bridges read at a
+quarter of the nominal vddd, so that they still see the kit buffers' outputs with vddd at 0.7 V.
+
+## KLU at ss_cold, and the CAL points on the drawn core
+
+With the mended core, the `whole` transient with KLU and a largest step of 50 ns stopped on
+"timestep too small" at 11.1 us, as the core came up at ss_cold (schematic); 20 ns, or tighter
+abstol and chgtol, ran through, and 20 ns cost 77 s against 127 s for 100 us, so it is kept. On the
+drawn core `stab` and `caltran` at ss_cold lost the operating points of CAL: source stepping failed
+and the 100 ns transient fallback stopped on "timestep too small", from zero and from the end of a
+temperature sweep alike, since op starts afresh. Gmin stepping did not help. The CAL points now
+step their fallback at 20 ns for 100 us, checked against 200 us (`op_drift_uv` 1.7 uV); a 10 ns
+step over 200 us gave the same margins in 577 s of CPU against 212 s.
+
+## One MIM past MIM.g
+
+The compensation capacitor at 84u by 84u (7056 um2) broke the kit's largest MIM a device, 5625
+um2 (MIM.g), the only DRC item that failed. Two plates in parallel can't keep one square's
+perimeter, which netgen compares, so the schematic holds two 84u by 42u MIMs and the layout
+draws them stacked.
