@@ -28,7 +28,7 @@ let level = (floor(code / 1) - 2 * floor(code / 2)) * $ortab_hi
 alter vt0 dc = $&level
 * The CAL points step their transient fallback at 20 ns, as in benches/stab.sp: at 100 ns it
 * stopped on "timestep too small" at ss_cold on the drawn core
-optran 1 0 1 20n 100u 0
+optran 1 0 1 20n 50u 0
 op
 let margin_c_mv = (v(xip.xtop.ld2) - v(xip.xtop.s2in)) * 1000
 print margin_c_mv

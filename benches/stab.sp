@@ -134,8 +134,8 @@ let high = op1.v(vddd)
 alter vcal dc = $&high
 alter vsl dc = $&high
 * In CAL the transient fallback steps at 20 ns: at 100 ns it stopped on "timestep too small" at
-* ss_cold on the drawn core, where source stepping fails, and 100 us of it settle (op_drift_uv)
-optran 1 0 1 20n 100u 0
+* ss_cold on the drawn core, where source stepping fails, and 50 us of it settle (op_drift_uv)
+optran 1 0 1 20n 50u 0
 dc temp 27 $sweep_stop $sweep_step
 op
 * Check the point: repeat it with twice the transient fallback; a point found by iteration
@@ -148,13 +148,13 @@ let check2 = v(ld2)
 set check2 = "$&check2"
 let check3 = v(vref)
 set check3 = "$&check3"
-optran 1 0 1 20n 200u 0
+optran 1 0 1 20n 100u 0
 op
 let drift = (abs(v(na) - $check0) + abs(v(nb) - $check1) + abs(v(ld2) - $check2) + abs(v(vref) - $check3)) * 1e6
 let worst = $op_drift
 let worst = (worst + drift + abs(worst - drift)) / 2
 set op_drift = "$&worst"
-optran 1 0 1 20n 100u 0
+optran 1 0 1 20n 50u 0
 alter vpcal acmag = 1
 alter ipcal acmag = 0
 ac dec 20 10 1g

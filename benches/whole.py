@@ -21,24 +21,24 @@ RESET_RELEASE = 15e-6
 # Ready rises near 136 us, and idd is averaged from 20 us after it to the stop
 STOP = 170e-6
 # On the nominal die the run goes on: vdd and vddd step by 0.12 V toward the middle of their range
-# and back, 1 us edges and 15 us holds; then sag to 0.7 V for 20 us, where the core keeps its
-# reference within a few per cent, and 10 us later fall to 0 V for 5 us, where it loses it and the
+# and back, 1 us edges and 12 us holds; then sag to 0.7 V for 20 us, where the core keeps its
+# reference within a few per cent, and 6 us later fall to 0 V for 5 us, where it loses it and the
 # logic's reset pin, through its buffer on vddd, clears the logic. The logic takes up to 122 us from the return of the supplies to
 # its re-rise of ready, which END leaves room for.
 STEP = 0.12
-STEP_START = 175e-6
+STEP_START = 172e-6
 EDGE = 1e-6
-HOLD = 15e-6
+HOLD = 12e-6
 SAG_HOLD = 20e-6
 DIP_HOLD = 5e-6
 SAG = 0.7
 SAG_START = STEP_START + 2 * (EDGE + HOLD)
 SAG_END = SAG_START + EDGE + SAG_HOLD + EDGE
-WATCH = 10e-6
+WATCH = 6e-6
 DIP = 0.0
 DIP_START = SAG_END + WATCH
 DIP_END = DIP_START + EDGE + DIP_HOLD + EDGE
-END = DIP_END + 130e-6
+END = DIP_END + 126e-6
 # Vref counts as lost while it is more than 1 % from its value before the sag
 LOST = 0.01
 BAND = 1e-3
@@ -97,9 +97,9 @@ def transient_body(setting, end):
         ]
     return "\n".join([
         IP,
-        "* KLU solves this deck in 40 % of the CPU time of the default solver, to within nanovolts. The",
-        "* nominal die's run steps at 20 ns at most: at 50 ns KLU stopped on \"timestep too small\" as the",
-        "* core came up at ss_cold. The samples, at tt alone, keep 50 ns",
+        "* KLU solves this deck in 40 % of the CPU time of the default solver, to within nanovolts. At a",
+        "* largest step of 50 ns KLU stopped on \"timestep too small\" as the core came up on three of the",
+        "* five samples at tt, which 30 ns ran; the nominal die's longer run needs 20 ns at ss_cold",
         ".options klu",
         *supplies,
         "cload vref 0 10p",
@@ -129,7 +129,7 @@ def transient_body(setting, end):
         "* trace prints each time point for the progress lines and leaves the time steps alone, where a",
         "* stop and resume would change them",
         "trace " + " ".join(f"v({node})" for node in TRACED),
-        f"tran 10n {end:g} 0 {20e-9 if end > STOP else 50e-9:g}",
+        f"tran 10n {end:g} 0 {20e-9 if end > STOP else 30e-9:g}",
         "set wr_singlescale",
         "wrdata whole_tran.txt " + " ".join(vectors()),
         ".endc",

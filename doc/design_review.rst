@@ -461,3 +461,48 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        ``wake`` and ``startup`` runs used that commit's finer time steps; the coarser steps of H1
        were run at CI's three corners only.
        ``tests/test_crossings_report.py``; ``core_share_pct`` in ``tests/test_measure.py``.
+   * - P1
+     - Supply rejection: on the drawn core of commit 8d952e8 (``psrr``, a ripple on vdd, vddd and the
+       pins tied high, calibrated die, 10 pF) Vref rejected vdd by 44.7 dB at 1 kHz and 6.7 dB at
+       100 kHz at tt, against 60 dB asked of a bandgap on a sister process; a 0.12 V step of vdd in
+       1 us moved Vref by about 60 mV. The second stage (NMOS xm6 with a current-source load) and its
+       Miller capacitor tied vg to vss above the loop's bandwidth, while the PMOS sources need vg to
+       follow vdd; at ff_hot the gate current of the 31 on switches of the PTAT select, whose gates
+       sit at vdd, moved Vref by 1.9 mV/V into the R chain.
+     - major
+     - The second stage's load is a PMOS diode, a copy of the sources, with a cascode on xm6 biased
+       from the first stage's tail node; the compensation capacitor goes from s2in to vss with a
+       10 kOhm zero resistor; the cascode bias leg runs on the vbn copy through rhigh, without the
+       sink whose gates sat at vdd; the tail carries 4 uA for the noise; the PTAT select is a
+       one-hot decoder on two levels of NMOS switches, five of them on (doc/failures.md).
+       Project rows ``psrr_1k`` (at least 60 dB), ``psrr_100k`` (at least 20 dB), the supply step
+       rows of ``whole``, and ``phase_margin_60``, ``gain_margin_12``, ``phase_margin_cal_60`` and
+       ``noise_80`` beside the locked margins and noise.
+     - CI_P1
+   * - P2
+     - ``ready`` stayed high while the reference was lost: a brown-out of vdd to 0.7 V for 20 us
+       after ``ready`` took Vref to 0.19 V (0.14 V at ff_hot) on the core before P1, and the logic
+       had no input that saw it.
+     - major
+     - The start-up circuit's dead-core flag reaches the logic through a kit buffer; the logic
+       catches it in a flop that it sets asynchronously, synchronises it, opens the clock gate on
+       it, clears ``ready`` after 4 edges and calibrates again as after a reset once it clears. The
+       reset pin, through its kit buffer on vddd, clears the logic when the supplies fall to 0 V.
+       ``whole`` on the nominal die of each corner sags both supplies to 0.7 V for 20 us and then
+       drops them to 0 V for 5 us, judging the time ``ready`` stays high while Vref is more than
+       1 % off (``sag_lost``, ``brownout_lost``, at most 10 us), the fall of the logic's ready
+       (``brownout_ready_fall``), Vref at the re-rise (``brownout_rerise``, at most 1 %) and
+       ``ready``'s edges through the step and the power-up calibration. The logic bench checks
+       the flag's cases around the model.
+     - CI_P2
+   * - P3
+     - A supply held between about 0.3 and 0.5 V: the mended core loses its current there, the
+       start-up circuit on the same supply raises no flag, the reset pin still reads high, and the
+       tap switches hold Vref on its load. A dip of vdd and vddd to 0.4 V for 20 us at ff_hot
+       (``whole`` on the schematic, the dip set to 0.4 V) took Vref 9.5 % low with ``ready`` high
+       for 21 us; at tt and ss_cold Vref stayed within 2.2 %.
+     - major
+     - None in this change: it needs a supply-level detector beside the current sense. It stands
+       in ``signoff/pending`` (``ready_low_supply_window``), and the datasheet tells the user to
+       hold ``rst_n`` low from a supply monitor where the supply can stay in that window.
+     - The run above; not in CI.

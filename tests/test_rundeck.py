@@ -137,7 +137,7 @@ def test_trace_lines_of_the_deck():
                                                   "SIGNOFF_VDD": "1.2"}), whole.STOP)
     lines = body.splitlines()
     trace = lines.index("trace v(lcal) v(ready) v(lt5) v(lt4) v(lt3) v(lt2) v(lt1) v(lt0)")
-    assert lines[trace + 1] == "tran 10n 0.00017 0 5e-08"
+    assert lines[trace + 1] == "tran 10n 0.00017 0 3e-08"
     assert not any(line.startswith(("stop", "resume")) for line in lines)
     saved = next(line for line in lines if line.startswith("save ")).split()
     assert all(f"v({node})" in saved for node in whole.TRACED)

@@ -134,7 +134,7 @@ is `SIGNOFF PASS` is signed off. The CI run above ended `SIGNOFF PASS` for both 
 `signoff/pending` holds the project's own records and any row not met yet, each with its reason.
 
 Run the nominal die at typical, from a 10 us supply ramp with the logic in d_cosim, then through
-a supply step of 0.12 V and back, and a brown-out to 0.7 V for 20 us:
+a supply step of 0.12 V and back, a sag to 0.7 V for 20 us and a fall to 0 V for 5 us:
 
     make run
 
@@ -201,7 +201,7 @@ curves from the last `make check` (and the whole-circuit plot from the last `mak
 | `clk` | in | 1 MHz calibration clock |
 | `rst_n` | in | reset, active low; release it only after both `vdd` and `vddd` are within 1.08 to 1.32 V |
 | `ptat4..ptat0` | in | static R2 tap code, 10000 by default |
-| `ready` | out | high once the calibrated reference is settled |
+| `ready` | out | high once the calibrated reference is settled; low again after the core loses its current or the supplies fall to 0 V, until a new calibration ends |
 
 A power-on reset that lets go while the supplies are still ramping makes the search run with the
 op-amp short of headroom, and its code is then frozen. At 0.88 V and ss, -20 C the search ended
@@ -225,8 +225,8 @@ while the search runs, so use it once `ready` is high.
 
 ## Layout
 
-The core (`ortab_core`: DTMOSTs, R1/R2, the sources and cascodes, the op-amp with its Miller
-capacitor) is drawn by `layout/ortab_core.py` from the kit's PCells, with every wire placed by
+The core (`ortab_core`: DTMOSTs, R1/R2, the sources and cascodes, the op-amp with its
+compensation capacitor) is drawn by `layout/ortab_core.py` from the kit's PCells, with every wire placed by
 coordinates; the trim DAC, start-up, switches, keeper, slicer and tap select stay schematics. It
 is 319.3 um by 139.6 um (44578 um2, `ortab_core.area_um2` of `signoff run
 signoff/ortab_core.toml` in the CI run above), and passes the kit's DRC deck and LVS there.
@@ -238,9 +238,9 @@ signoff/ortab_core.toml` in the CI run above), and passes the kit's DRC deck and
 | DTMOSTs | 3 x 3, D1 in the centre, single-finger dummies at the row ends, one n-well at vss with ties round it, a substrate ring outside |
 | R1, R2 | one row of 110 rppd units (1u/1.6u), R1's 25 spread through R2's 85 with their centroids 0.26 um apart, two dummies at each end tied to vss, taps t0 to t31 out in order on Metal4 |
 | input pair | cross-quad of half devices in their own n-well tied to the tail, substrate ring |
-| NMOS | xm3, xm4 and xm6 as equal 2u/10u units in one row, xm3/xm4 in common centroid, dummies at the ends |
-| PMOS | sources, tail and vbn copy interdigitated on one vg bar in common centroid; cascodes as a common-centroid pair; xm7 beside its diode; one n-well at vdd |
-| Miller capacitor | 72 um MIM beside the PMOS block, Metal5 plate on vg, nulling resistor at s2in, nothing routed over it |
+| NMOS | xm3 and xm4 as 2.65u/10u units in common centroid, xm6 as six 2u/10u units beside them, dummies at the ends, then xm6's cascode and the bias sinks |
+| PMOS | sources, tail and vbn copy interdigitated on one vg bar in common centroid; cascodes as a common-centroid pair; the diode load xm7 as four 8.1u/6u units beside the vcp diode; one n-well at vdd |
+| compensation capacitor | two 84 um by 42 um MIMs stacked beside the PMOS block, bottom plates on vss, zero resistor at s2in, nothing routed over them |
 
 Nets run on Metal4 buses in two channels, with vg and its bias nets kept apart from `na`, `nb`,
 `inp`, `ld1`, `ld2` and `s2in` by vss. Ports are labelled on Metal4 with the schematic's names. The

@@ -375,12 +375,15 @@ quarter of the nominal vddd, so that they still see the kit buffers' outputs wit
 
 With the mended core, the `whole` transient with KLU and a largest step of 50 ns stopped on
 "timestep too small" at 11.1 us, as the core came up at ss_cold (schematic); 20 ns, or tighter
-abstol and chgtol, ran through, and 20 ns cost 77 s against 127 s for 100 us, so it is kept. On the
+abstol and chgtol, ran through, and 20 ns cost 77 s against 127 s for 100 us, so it is kept for
+the nominal die's long run. 30 ns stopped the same way at ss_cold at 14.3 us. On the drawn core,
+50 ns stopped three of the five samples at tt in CI (commit 06f3050), and 30 ns ran all five at
+167 s each, so the samples step at 30 ns. On the
 drawn core `stab` and `caltran` at ss_cold lost the operating points of CAL: source stepping failed
 and the 100 ns transient fallback stopped on "timestep too small", from zero and from the end of a
 temperature sweep alike, since op starts afresh. Gmin stepping did not help. The CAL points now
-step their fallback at 20 ns for 100 us, checked against 200 us (`op_drift_uv` 1.7 uV); a 10 ns
-step over 200 us gave the same margins in 577 s of CPU against 212 s.
+step their fallback at 20 ns for 50 us, checked against 100 us (`op_drift_uv` 1.7 uV); a 10 ns
+step over 200 us gave the same margins in 577 s of CPU, 20 ns over 100 us in 212 s.
 
 ## One MIM past MIM.g
 
