@@ -478,7 +478,12 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        Project rows ``psrr_1k`` (at least 60 dB), ``psrr_100k`` (at least 20 dB), the supply step
        rows of ``whole``, and ``phase_margin_60``, ``gain_margin_12``, ``phase_margin_cal_60`` and
        ``noise_80`` beside the locked margins and noise.
-     - CI_P1
+     - CI run of commit 5325b60 (``.ci/run`` on a clean clone, SIGNOFF PASS): ``psrr_1k`` 72.9,
+       70.2 and 67.3 dB and ``psrr_100k`` 49.0, 48.7 and 49.3 dB at tt, ss_cold and ff_hot; the
+       0.12 V step moves Vref by 0.61, 0.62 and 0.60 mV and it never leaves 1 mV; phase margin
+       83.5 deg and gain margin 15.8 dB at worst, keeper 96.5 deg; noise 77.8 uVrms at worst
+       (ff_hot). Every earlier row met; the cost is a slower start-up (16.4 us at worst against
+       3.9), a calibrated Vref sigma of 1.41 mV against 1.21, and 1993 um2 of core area.
    * - P2
      - ``ready`` stayed high while the reference was lost: a brown-out of vdd to 0.7 V for 20 us
        after ``ready`` took Vref to 0.19 V (0.14 V at ff_hot) on the core before P1, and the logic
@@ -494,7 +499,14 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        (``brownout_ready_fall``), Vref at the re-rise (``brownout_rerise``, at most 1 %) and
        ``ready``'s edges through the step and the power-up calibration. The logic bench checks
        the flag's cases around the model.
-     - CI_P2
+     - CI run of commit 5325b60: in the sag to 0.7 V Vref moved 0.59, 2.26 and 0.99 % at tt,
+       ss_cold and ff_hot, and ``ready`` stayed high while Vref was more than 1 % off for 0, 1.5
+       and 0 us (``sag_lost``, at most 10); in the fall to 0 V the logic's ready fell 0.76, 0.83
+       and 0.75 us after its start, ``ready`` was high for 0, 0 and 0.64 us while Vref was lost,
+       and at its re-rise 120 us after the supplies returned Vref was within 0.0015 % of its
+       running state, on the power-up code; no edge of ``ready`` in the step or in the power-up
+       calibration. ``logic_bench`` 0 failures with the flag's cases, ``logic_reset`` 0 unknown
+       outputs, slack 0.314 and 0.103 ns, no routed violation.
    * - P3
      - A supply held between about 0.3 and 0.5 V: the mended core loses its current there, the
        start-up circuit on the same supply raises no flag, the reset pin still reads high, and the

@@ -45,7 +45,7 @@ def main():
     bottom.set_xlabel("time from the start of the ramp (us)")
     bottom.set_ylim(-2, 66)
     bottom.grid(alpha=0.3)
-    top.set_title("ORTAB at tt, 27 C, 1.2 V: core extracted, make run", fontsize=9)
+    top.set_title("ORTAB at tt, 27 C, 1.2 V: core extracted, whole at tt", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT, dpi=90)
     print(f"wrote {OUT} from {source}")

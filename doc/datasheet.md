@@ -9,7 +9,7 @@ offset through a 6-bit current trim, so that the spread of Vref is set by the co
 rather than by the op-amp.
 
 Every figure here names where it comes from: the CI run is `signoff run signoff/ortab.toml` in
-`.ci/run` on a clean clone of commit bd18bac (2026-12-25), with the core drawn and extracted and
+`.ci/run` on a clean clone of commit 5325b60 (2026-12-25), with the core drawn and extracted and
 the other blocks as schematics; the records are `make records` on the real-number model. Radiation
 response is not simulated.
 
@@ -77,14 +77,17 @@ samples (design review S2).
 | READY | | `ready` rises and the clock is gated off |
 
 `ready` rises on the 122nd clock edge after `rst_n` is released: 136 us after the start of a
-10 us supply ramp with `rst_n` released at 15 us, at every corner (CI run). Vref moves while the
+10 us supply ramp with `rst_n` released at 15 us (CI run). At ss_cold `ready` rose at 142 us: the core
+was still starting there and its dead-core flag pulsed until 19.8 us, so the logic held before
+CAL until the flag cleared. Vref moves while the
 search runs, so use it once `ready` is high.
 
 ![Vref, the supplies, ready and the trim code at tt](whole_tt.png)
 
 The whole circuit at tt from the supply ramp, the logic in d_cosim (CI run, `whole` at tt): code
-31, Vref 0.45013 V, a residual offset of 0.060 mV, `ready` at 136 us. Vref overshoots to 0.528 V
-at the end of the ramp.
+30, Vref 0.45046 V, a residual offset of 0.035 mV, `ready` at 136 us; then the step of both
+supplies to 1.08 V and back, the sag to 0.7 V and the fall to 0 V, after which the logic searches
+again and raises `ready` on the same code.
 
 ### Loss of the reference
 
@@ -95,7 +98,7 @@ for 20 us, Vref stays within a few per cent and `ready` stays high (rows `sag_er
 figures under Electrical characteristics).
 
 The start-up circuit flags a dead core while the core carries less than about a fifth of its
-running current (17.2 to 25.1 % over the corners, row `start_release`). The flag reaches the
+running current (17.2 to 25.6 % over the corners, row `start_release`). The flag reaches the
 logic through a kit buffer, a flop that the flag sets and the next clock edge clears, so that a
 pulse shorter than a clock cycle is kept, and two synchroniser flops. It opens the clock gate by
 itself, so the logic sees it while `ready` is high. A flag seen on 4 edges after the synchroniser
@@ -125,43 +128,50 @@ fast passives), extracted core, CI run, unless the row says otherwise.
 
 | parameter | condition | value | limit | unit |
 |---|---|---|---|---|
-| Vref after calibration | tt / ss_cold / ff_hot, nominal die | 450.1 / 480.9 / 414.8 | not bound | mV |
-| Vref sigma after calibration | tt, 30 dies | 1.21 | at most 5 (3 stretch) | mV |
-| Vref sigma before calibration | tt, 30 dies | 2.30 | reported | mV |
-| residual op-amp offset after calibration | tt, worst of 30 dies | 0.096 | at most 1 | mV |
-| untrimmed op-amp offset sigma | tt, 30 dies | 0.500 | reported | mV |
-| trim range, smaller side | tt, worst of 30 dies | 4.05 (8.1 sigma) | at least 4 sigma | mV |
-| temperature coefficient, box, -20 to 85 C | default PTAT code, worst corner (ff_hot) | 90.7 | at most 200 | ppm/C |
-| temperature coefficient, 30 calibrated dies | tt, worst | 74.0 | at most 200 | ppm/C |
-| temperature coefficient, best PTAT code (14) | tt | 54.0 | at most 60 (stretch) | ppm/C |
-| line sensitivity, 1.08 to 1.32 V | worst (ff_hot) | 0.53 | at most 5 | mV/V |
-| lowest supply within 1 mV of Vref at 1.2 V | worst (ss_cold) | 0.810 | at most 1.08 | V |
-| output noise, 100 Hz to 100 kHz, 10 pF | worst (ff_hot); tt 74.6, ss_cold 69.5 | 79.7 | at most 100 | uVrms |
-| analog supply current after `ready` | tt; ss_cold 18.5, ff_hot 31.3 | 24.1 | at most 40 (tt) | uA |
-| Vref within 1 % of final, from the ramp's start | worst (tt) | 13.3 | at most 300 | us |
-| `ready`, from the ramp's start | every corner | 136 | at most 300 | us |
-| start-up, Vref within 1 % after a 1 us or 1 ms ramp | worst (ff_hot, 1 us) | 3.9 | at most 40 | us |
-| start-up from the zero-current state | worst (ss_cold) | 18.6 | at most 40 | us |
-| Vref peak in a 0.12 V supply step in 1 us inside the range | tt / ss_cold / ff_hot, run below | 60.3 / 64.1 / 55.7 | at most 20 (pending) | mV |
-| Vref back within 1 mV after that step | tt / ss_cold / ff_hot, run below | 6.7 / 8.1 / 6.0 | at most 10 | us |
-| `ready` low, from the start of a brown-out to 0.7 V | tt / ss_cold / ff_hot, run below | 7.0 / 8.0 / 7.0 | at most 10 | us |
-| Vref at the re-rise of `ready` after the brown-out, against its running state | worst (ss_cold), run below | 0.0018 | at most 1 | % |
-| phase margin / gain margin of the reference loop, 10 pF | worst | 94.3 / 12.8 | at least 45 / 10 | deg / dB |
-| phase margin of the calibration keeper loop | worst | 96.7 | at least 45 | deg |
-| loop gain at DC | tt / ss_cold / ff_hot | 33.9 / 35.3 / 30.0 | reported | dB |
-| model against transistors on Vref | worst (ss_cold) | 0.56 | at most 2 | mV |
-| output impedance at 100 Hz | tt / ss_cold / ff_hot | 66.4 / 90.0 / 59.9 | reported | kOhm |
+| Vref after calibration | tt / ss_cold / ff_hot, nominal die | 450.5 / 481.1 / 414.4 | not bound | mV |
+| Vref sigma after calibration | tt, 30 dies | 1.41 | at most 5 (3 stretch) | mV |
+| Vref sigma before calibration | tt, 30 dies | 2.84 | reported | mV |
+| residual op-amp offset after calibration | tt, worst of 30 dies | 0.103 | at most 1 | mV |
+| untrimmed op-amp offset sigma | tt, 30 dies | 0.568 | reported | mV |
+| trim range, smaller side | tt, worst of 30 dies | 3.24 (5.7 sigma) | at least 4 sigma | mV |
+| temperature coefficient, box, -20 to 85 C | default PTAT code, worst corner (ff_hot) | 89.7 | at most 200 | ppm/C |
+| temperature coefficient, 30 calibrated dies | tt, worst | 72.9 | at most 200 | ppm/C |
+| temperature coefficient, best PTAT code | tt | 56.9 | at most 60 (stretch) | ppm/C |
+| line sensitivity, 1.08 to 1.32 V | worst (ff_hot) | 0.37 | at most 5 | mV/V |
+| lowest supply within 1 mV of Vref at 1.2 V | worst (ss_cold) | 0.836 | at most 1.08 | V |
+| supply rejection at 1 kHz, 10 pF | worst (ff_hot); tt 72.9, ss_cold 70.2 | 67.3 | at least 60 | dB |
+| supply rejection at 100 kHz, 10 pF | worst (ss_cold); tt 49.0, ff_hot 49.3 | 48.7 | at least 20 | dB |
+| output noise, 100 Hz to 100 kHz, 10 pF | worst (ff_hot); tt 72.9, ss_cold 68.5 | 77.8 | at most 100 (80 of this design) | uVrms |
+| analog supply current after `ready` | tt; ss_cold 17.8, ff_hot 29.8 | 22.9 | at most 40 (tt) | uA |
+| Vref within 1 % of final, from the ramp's start | worst (ff_hot) | 81.2 | at most 300 | us |
+| `ready`, from the ramp's start | worst (ss_cold); tt and ff_hot 136 | 142 | at most 300 | us |
+| start-up, Vref within 1 % after a 1 us or 1 ms ramp | worst (ss_cold, 1 us) | 16.4 | at most 40 | us |
+| start-up from the zero-current state | worst (ss_cold) | 15.6 | at most 40 | us |
+| Vref peak in a 0.12 V step of both supplies in 1 us inside the range | worst (ss_cold); tt 0.61, ff_hot 0.60 | 0.62 | at most 20 | mV |
+| Vref back within 1 mV after that step | every corner | 0 (never leaves) | at most 10 | us |
+| Vref error in a sag of both supplies to 0.7 V for 20 us | worst (ss_cold); tt 0.59, ff_hot 0.99 | 2.26 | reported | % |
+| `ready` high while Vref is more than 1 % off, in that sag | worst (ss_cold); tt and ff_hot 0 | 1.5 | at most 10 | us |
+| `ready` of the logic low, from the start of a fall of both supplies to 0 V | worst (ss_cold); tt 0.76, ff_hot 0.75 | 0.83 | at most 10 | us |
+| `ready` high while Vref is more than 1 % off, in and after that fall | worst (ff_hot); tt and ss_cold 0 | 0.64 | at most 10 | us |
+| Vref at the re-rise of `ready` after the fall, against its running state | worst (ss_cold) | 0.0015 | at most 1 | % |
+| phase margin / gain margin of the reference loop, 10 pF | worst | 83.5 / 15.8 | at least 45 / 10 (60 / 12 of this design) | deg / dB |
+| phase margin of the calibration keeper loop | worst | 96.5 | at least 45 (60 of this design) | deg |
+| loop gain at DC | tt / ss_cold / ff_hot | 32.8 / 34.2 / 29.5 | reported | dB |
+| model against transistors on Vref | worst (tt) | 0.38 | at most 2 | mV |
+| output impedance at 100 Hz | tt / ss_cold / ff_hot | 64.7 / 77.2 / 59.1 | reported | kOhm |
 
-The supply step and brown-out rows come from `signoff sim signoff/ortab.toml whole --corner C
---samples 0` at each corner on commit 9cc22b0, before the core's supply rejection is mended, and
-CI has not run them yet. In the step `ready` made no edge at any corner, and after the brown-out
-the search found the same code as at power-up (31, 31 and 30).
+In the step and the sag `ready` made no edge at any corner; after the fall to 0 V it rose again
+120 us after the supplies came back, on the code of the power-up search (30 at every corner).
+The core's slower start-up than before the supply rejection was mended (3.9 us at worst) comes from
+the compensation capacitor at s2in, which the first stage charges from its tail current.
 
 The noise is from `.noise` on the calibrated operating point: ngspice has no periodic noise
 analysis and its devices are silent in a transient, so the clocked part (which is stopped after
 `ready`) adds nothing here. At the slow, hot crossing (ss, 85 C, slow passives, 1.08 V), which CI
-does not run, the drawn core gives 83.8 uVrms, above this design's own target of 80 and within the
-specification's 100 (`make crossings` on commit 9d98d59, doc/crossings.md; design review V4).
+does not run, the core before its supply rejection was mended gave 83.8 uVrms (`make crossings` on
+commit 9d98d59, doc/crossings.md; design review V4). `make crossings` has not run on the mended
+core, whose noise at CI's corners fell by 1.9 to 2.0 uVrms, so that page's figures are the earlier
+core's (`signoff/pending`).
 
 ## Output
 
@@ -220,7 +230,7 @@ hold both errors, the residual histograms the offset alone.
 
 ![The drawn core](ortab_core_layout.png)
 
-The core is 319.3 um by 139.6 um (44578 um2). It passes the kit's DRC deck and LVS
+The core is 335.9 um by 138.6 um (46571 um2). It passes the kit's DRC deck and LVS
 (`signoff run signoff/ortab_core.toml`, CI run); its ports are labelled on Metal4, the taps t0 to
 t31 in order along the top edge. The README's Layout section lists the matched groups.
 
@@ -229,7 +239,7 @@ t31 in order along the top edge. The README's Layout section lists the matched g
 `model/ortab_model.sv` is a real-number SystemVerilog model of Vref against temperature, supply,
 trim code, PTAT code and the op-amp's input offset, written as the circuit's equations, with
 parameters from block simulations at each corner (`model` bench, build/model/CORNER.params). It
-agrees with the transistors of the whole IP on Vref within 0.56 mV over -20 to 85 C, codes 0, 32
+agrees with the transistors of the whole IP on Vref within 0.38 mV over -20 to 85 C, codes 0, 32
 and 63 and 1.08 to 1.32 V at every corner (row `model_agreement`, CI run). Its trim step is linear,
 so it holds no DNL of the trim DAC, and in CAL it leaves out the keeper's own offset.
 
@@ -240,10 +250,10 @@ so it holds no DNL of the trim DAC, and in CAL it leaves out the keeper's own of
   hold at every corner.
 - The trim DAC, keeper, switches, slicer, start-up and tap select are not drawn; their wires are
   estimated loads.
-- The dead-core flag compares the core's current with a sink whose gates sit at vdd, so its
-  threshold falls with the supply. In the brown-out to 0.7 V of the run above, the flag cleared
-  before the supply came back: 18.8 us into the dip at tt with Vref at 0.22 V, and 6.5 us into it
-  at ff_hot with Vref at 0.12 V, so the new search's WAIT began at 0.7 V. A brown-out that outlasts WAIT's 64 us could let the
-  search run on the low supply, so hold `rst_n` low through such an event, from a supply monitor
-  of your own.
+- A supply held between about 0.3 and 0.5 V takes the core's current away while the start-up
+  circuit, on the same supply, raises no flag; at 0.4 V and ff_hot Vref fell 9.5 % with `ready`
+  high (design review P3). Hold `rst_n` low through such an event, from a supply monitor of your
+  own.
+- `make crossings` has not run on the mended core; doc/crossings.md holds the earlier core's
+  figures.
 - The open items of `signoff/pending` are listed there with their reasons.
