@@ -340,7 +340,7 @@ def elapsed():
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if commit.returncode != 0 or not commit.stdout.strip():
         raise ReportError("git could not name the commit that was run")
-    return f"{(end - start) / 60:.0f} minutes with -j 3 on commit {commit.stdout.strip()}, beside CI and other runs,"
+    return f"{(end - start) / 60:.0f} minutes on commit {commit.stdout.strip()},"
 
 
 def main():

@@ -13,8 +13,8 @@ whole-circuit transient is left out; CI runs it at its three corners.
 Run `make crossings` to renew it. It runs `signoff run crossings/ortab_crossings.toml -j 3`, then the
 saturation margins with `signoff sim crossings/ortab_crossings.toml margins --schematic -j 2` (that bench
 probes devices by name, which an extracted netlist does not keep), then `crossings/report.py`, which writes
-this page from signoff's values.csv and report.json and from each run's own log. The last run took 110 minutes with -j 3 on commit 9d98d59, beside CI and other runs, and ended SIGNOFF
-PASS.
+this page from signoff's values.csv and report.json and from each run's own log. The last run took 30 minutes on commit c827b87 (signoff at -j 8 on an otherwise idle machine), and ended SIGNOFF
+FAIL.
 
 The configuration includes no locked limits file, so that CI's corners and the rows of the whole-circuit,
 model and logic benches stay out. signoff's lock check lets it stand and notes that its limits are its own.
@@ -52,33 +52,40 @@ Worst of every corner, or of the 30 samples at each of ss_cold and ff_hot.
 
 | row | limit | worst | unit | where | least | greatest | status |
 |---|---|---|---|---|---|---|---|
-| Output noise 100 Hz to 100 kHz by .noise after calibration, 10 pF load | at most 100 | 83.84 | uVrms | ss_hot_rwcs | 66.23 | 83.84 | met |
-| Temperature coefficient, box method over -20 to 85 C, default PTAT code | at most 200 | 95.49 | ppm/C | ss_cold_rbcs | 54.05 | 95.49 | met |
-| Line sensitivity over 1.08 to 1.32 V, magnitude | at most 5 | 0.7792 | mV/V | ff_hot_rwcs | 0.01667 | 0.7792 | met |
-| Lowest supply at which Vref stays within 1 mV of its value at 1.2 V | at most 1.08 | 0.8267 | V | ss_hot_rbcs | 0.6528 | 0.8267 | met |
-| Phase margin of the reference loop, 10 pF load | at least 45 | 90.43 | deg | ss_cold_rbcs | 90.43 | 97.48 | met |
-| Gain margin of the reference loop, 10 pF load | at least 10 | 12.68 | dB | ff_hot_rbcs | 12.68 | 15.12 | met |
-| Phase margin of the calibration keeper loop, which holds the core while the op-amp is measured | at least 45 | 95.9 | deg | ss_hot_rbcs | 95.9 | 98.06 | met |
-| Core with its start-up circuit: Vref within 1% of final, from the end of a 1 us supply ramp | at most 40 | 4.519 | us | ff_hot_rwcs | 0.5688 | 4.519 | met |
-| Residual op-amp input offset after calibration, magnitude, nominal die | at most 1 | 0.06867 | mV | ff_hot_rwcs | 0.02489 | 0.06867 | met |
-| Residual op-amp input offset after calibration, magnitude, worst of 30 fixed-seed samples | at most 1 | 0.0991 | mV | ss_cold sample 26 | 0.002326 | 0.0991 | met |
-| Vref sigma after calibration, 30 fixed-seed samples | at most 5 | 1.369 | mV | ff_hot, sigma of 30 samples | 1.269 | 1.369 | met |
-| Vref sigma before calibration (reported, no limit) | reported |  | mV |  | 2.255 | 2.339 | reported |
-| Untrimmed op-amp input offset sigma (reported; the goal below uses it) | reported |  | mV |  | 0.4768 | 0.5167 | reported |
-| Smaller side of the trim range, input-referred, worst of 30 samples (the goal below uses it) | at least 0 | 3.871 | mV | ff_hot sample 23 | 3.871 | 4.303 | reported |
-| Vref at the end of the start-up run against the running state of the same die, magnitude | at most 1 | 0.001343 | % | ff_hot_rwcs | 0.001004 | 0.001343 | met |
-| Vref within 1% of the running state, from the zero-current state (vg held at vdd, then let go) | at most 40 | 22.33 | us | ss_hot_rwcs | 10.48 | 22.33 | met |
-| Vref at the end of the wake run against the running state, magnitude | at most 1 | 0.0001369 | % | ff_cold_rwcs | 4.107e-06 | 0.0001369 | met |
-| Output impedance at vref at 100 Hz, calibrated die (reported) | reported |  | kOhm |  | 59.72 | 90.01 | reported |
-| Largest DC current drawn from or fed into vref that keeps Vref within 1 mV (reported) | reported |  | nA |  | 11.08 | 16.71 | reported |
-| Gain of the reference loop at DC (reported) | reported |  | dB |  | 29.94 | 35.3 | reported |
-| cal: largest change of an operating point reached again in twice the steps | at most 20 | 6.106 | uV | fs_hot_rwcs | 2.196 | 6.106 | met |
-| cal: largest change of an operating point reached again in twice the steps, worst of 30 fixed-seed samples | at most 20 | 7.041 | uV | ff_hot sample 26 | 2.673 | 7.041 | met |
-| noise: largest change of an operating point reached again in twice the steps, or found afresh for noise | at most 20 | 6.106 | uV | fs_hot_rwcs | 2.196 | 6.106 | met |
-| tc: largest change of an operating point reached again in twice the steps | at most 20 | 6.106 | uV | fs_hot_rwcs | 2.196 | 6.106 | met |
-| line: largest change of an operating point reached again in twice the steps | at most 20 | 6.23 | uV | fs_hot_rwcs | 2.196 | 6.23 | met |
-| zout: largest change of an operating point reached again in twice the steps, or found afresh for AC | at most 20 | 6.106 | uV | fs_hot_rwcs | 2.196 | 6.106 | met |
-| stab: largest change of an operating point repeated with a fallback twice as long | at most 20 | 12.85 | uV | ss_hot_rwcs | 1.388 | 12.85 | met |
+| Output noise 100 Hz to 100 kHz by .noise after calibration, 10 pF load | at most 100 | 82.2 | uVrms | ss_hot_rwcs | 64.73 | 82.2 | met |
+| Temperature coefficient, box method over -20 to 85 C, default PTAT code | at most 200 | 94.62 | ppm/C | ss_cold_rbcs | 54.15 | 94.62 | met |
+| Line sensitivity over 1.08 to 1.32 V, magnitude | at most 5 | 0.3708 | mV/V | ff_hot | 0.1833 | 0.3708 | met |
+| Lowest supply at which Vref stays within 1 mV of its value at 1.2 V | at most 1.08 | 0.8578 | V | ss_cold_rbcs | 0.6823 | 0.8578 | met |
+| Phase margin of the reference loop, 10 pF load | at least 45 | 79.05 | deg | ff_cold_rbcs | 79.05 | 90.62 | met |
+| Gain margin of the reference loop, 10 pF load | at least 10 | 14.9 | dB | ff_cold_rbcs_1v32 | 14.9 | 16.64 | met |
+| Phase margin of the calibration keeper loop, which holds the core while the op-amp is measured | at least 45 | 95.1 | deg | ss_cold_rbcs | 95.1 | 97.85 | met |
+| Core with its start-up circuit: Vref within 1% of final, from the end of a 1 us supply ramp | at most 40 | 17.02 | us | ss_hot_rwcs | 8.602 | 17.02 | met |
+| Residual op-amp input offset after calibration, magnitude, nominal die | at most 1 | 0.06854 | mV | fs_hot_rbcs | 0.003025 | 0.06854 | met |
+| Residual op-amp input offset after calibration, magnitude, worst of 30 fixed-seed samples | at most 1 | | mV | | | | not measured |
+| Vref sigma after calibration, 30 fixed-seed samples | at most 5 | | mV | | | | not measured |
+| Vref sigma before calibration (reported, no limit) | reported | | mV | | | | not measured |
+| Untrimmed op-amp input offset sigma (reported; the goal below uses it) | reported | | mV | | | | not measured |
+| Smaller side of the trim range, input-referred, worst of 30 samples (the goal below uses it) | at least 0 | | mV | | | | not measured |
+| Vref at the end of the start-up run against the running state of the same die, magnitude | at most 1 | 0.001846 | % | sf_hot_rbcs | 0.0007563 | 0.001846 | met |
+| Vref within 1% of the running state, from the zero-current state (vg held at vdd, then let go) | at most 40 | 16.73 | us | ss_hot_rwcs | 8.032 | 16.73 | met |
+| Vref at the end of the wake run against the running state, magnitude | at most 1 | 0.0009165 | % | sf_hot_rbcs | 7.917e-06 | 0.0009165 | met |
+| Output impedance at vref at 100 Hz, calibrated die (reported) | reported |  | kOhm |  | 58.98 | 77.24 | reported |
+| Largest DC current drawn from or fed into vref that keeps Vref within 1 mV (reported) | reported |  | nA |  | 12.93 | 16.92 | reported |
+| Gain of the reference loop at DC (reported) | reported |  | dB |  | 29.25 | 34.21 | reported |
+| cal: largest change of an operating point reached again in twice the steps | at most 20 | 6.247 | uV | fs_hot_rwcs | 1.992 | 6.247 | met |
+| cal: largest change of an operating point reached again in twice the steps, worst of 30 fixed-seed samples | at most 20 | | uV | | | | not measured |
+| noise: largest change of an operating point reached again in twice the steps, or found afresh for noise | at most 20 | 7.638 | uV | sf_hot_rbcs | 1.992 | 7.638 | met |
+| tc: largest change of an operating point reached again in twice the steps | at most 20 | 6.247 | uV | fs_hot_rwcs | 1.992 | 6.247 | met |
+| line: largest change of an operating point reached again in twice the steps | at most 20 | 6.506 | uV | tt_hot | 2.431 | 6.506 | met |
+| zout: largest change of an operating point reached again in twice the steps, or found afresh for AC | at most 20 | 7.638 | uV | sf_hot_rbcs | 1.992 | 7.638 | met |
+| stab: largest change of an operating point repeated with a fallback twice as long | at most 20 | 1.736 | uV | ss_cold | 0.4927 | 1.736 | met |
+| Supply rejection at vref at 1 kHz, calibrated die, 10 pF load | at least 60 | 67.3 | dB | ff_hot | 67.3 | 73.49 | met |
+| Supply rejection at vref at 100 kHz, calibrated die, 10 pF load | at least 20 | 47.65 | dB | fs_hot_rwcs | 47.65 | 49.9 | met |
+| psrr: largest change of an operating point reached again in twice the steps, or found afresh for AC | at most 20 | 7.638 | uV | sf_hot_rbcs | 1.992 | 7.638 | met |
+| Phase margin of the reference loop in RUN, 10 pF on vref, against 60 deg | at least 60 | 79.05 | deg | ff_cold_rbcs | 79.05 | 90.62 | met |
+| Gain margin of the reference loop in RUN, 10 pF on vref, against 12 dB | at least 12 | 14.9 | dB | ff_cold_rbcs_1v32 | 14.9 | 16.64 | met |
+| Phase margin of the keeper loop in CAL, against 60 deg | at least 60 | 95.1 | deg | ss_cold_rbcs | 95.1 | 97.85 | met |
+| Output noise 100 Hz to 100 kHz after calibration, 10 pF load, against 80 uVrms | at most 80 | 82.2 | uVrms | ss_hot_rwcs | 64.73 | 82.2 | missed |
 
 ## Figures by corner
 
@@ -88,26 +95,26 @@ corner whose run gave no figure, named under Misses.
 
 | corner | noise uVrms | TC ppm/C | line mV/V | vdd min V | PM deg | GM dB | keeper PM deg | loop gain dB | residual mV | start-up us | wake us | Zout kOhm | max load nA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 69.53 | 55.63 | 0.2625 | 0.8097 | 94.32 | 15.12 | 96.74 | 35.3 | 0.04217 | 3.189 | 18.61 | 90.01 | 11.08 |
-| ff_hot | 79.7 | 90.66 | 0.5292 | 0.7352 | 94.95 | 12.76 | 97.53 | 29.97 | 0.02489 | 3.902 | 12.11 | 59.86 | 16.68 |
-| tt_cold | 68.14 | 69.43 | 0.1917 | 0.7348 | 95.13 | 13.84 | 97.33 | 34.76 | 0.04446 | 0.6573 | 14.61 | 70.65 | 14.15 |
-| tt_hot | 81.92 | 69.43 | 0.1 | 0.7638 | 94.58 | 13.63 | 96.66 | 32.43 | 0.05219 | 2.201 | 17.92 | 68.86 | 14.52 |
-| ss_cold_rbcs | 67.59 | 95.49 | 0.2625 | 0.8263 | 90.43 | 13.93 | 95.95 | 34.85 | 0.04228 | 3.851 | 15.43 | 83.22 | 11.96 |
-| ss_hot_rbcs | 81.49 | 95.49 | 0.2417 | 0.8267 | 91.6 | 13.23 | 95.9 | 32.86 | 0.0425 | 3.54 | 18.64 | 71.43 | 13.98 |
-| ss_hot_rwcs | 83.84 | 55.63 | 0.225 | 0.8013 | 94.66 | 14.71 | 96.3 | 33.31 | 0.04597 | 2.426 | 22.33 | 80.28 | 12.45 |
-| ff_cold_rbcs | 66.32 | 89.99 | 0.1875 | 0.6693 | 94.29 | 12.77 | 97.61 | 34.1 | 0.04459 | 2.737 | 11.92 | 61.86 | 16.15 |
-| ff_cold_rwcs | 68.36 | 78.01 | 0.3083 | 0.6528 | 97.48 | 13.91 | 97.99 | 34.6 | 0.04444 | 4.195 | 14.58 | 71.72 | 13.93 |
-| ff_cold_rbcs_1v32 | 66.23 | 90.74 | 0.1875 | 0.6693 | 95.51 | 12.75 | 98.06 | 34.06 | 0.06587 | 3.655 | 10.48 | 59.72 | 16.71 |
-| ff_hot_rbcs | 79.9 | 89.99 | 0.4958 | 0.7338 | 94.07 | 12.68 | 97.2 | 30.12 | 0.06588 | 3.052 | 14.53 | 61.53 | 16.23 |
-| ff_hot_rwcs | 82.44 | 78.01 | 0.7792 | 0.7123 | 96.68 | 14.15 | 97.39 | 30.97 | 0.06867 | 4.519 | 17.65 | 71.69 | 13.94 |
-| sf_cold_rbcs | 66.78 | 90.84 | 0.2583 | 0.7268 | 93.06 | 13.02 | 97.08 | 34.35 | 0.03624 | 1.205 | 14.21 | 66.01 | 15.14 |
-| sf_cold_rwcs | 68.79 | 62.43 | 0.2333 | 0.7153 | 96.4 | 14.29 | 97.51 | 34.84 | 0.03643 | 3.387 | 17.34 | 75.48 | 13.24 |
-| sf_hot_rbcs | 80.4 | 90.84 | 0.3375 | 0.7512 | 93.39 | 12.81 | 96.92 | 29.94 | 0.04837 | 0.5688 | 17.49 | 63.98 | 15.63 |
-| sf_hot_rwcs | 82.87 | 62.43 | 0.2417 | 0.7278 | 95.97 | 14.31 | 97.09 | 30.96 | 0.05085 | 3.963 | 21.34 | 73.88 | 13.53 |
-| fs_cold_rbcs | 67.44 | 93.35 | 0.1167 | 0.7867 | 93.64 | 13.21 | 97.17 | 34.58 | 0.0516 | 1.786 | 12.82 | 65.51 | 15.26 |
-| fs_cold_rwcs | 69.39 | 54.05 | 0.075 | 0.7692 | 96.85 | 14.4 | 97.57 | 35.03 | 0.05138 | 2.981 | 15.49 | 75.04 | 13.32 |
-| fs_hot_rbcs | 81.04 | 93.35 | 0.01667 | 0.8027 | 93.22 | 12.9 | 96.46 | 32.52 | 0.0586 | 1.664 | 15.41 | 63.8 | 15.67 |
-| fs_hot_rwcs | 83.44 | 54.05 | 0.1083 | 0.7782 | 95.95 | 14.4 | 96.76 | 32.96 | 0.06251 | 3.292 | 18.46 | 73.69 | 13.56 |
+| ss_cold | 68.47 | 55.36 | 0.2208 | 0.8357 | 87.47 | 15.85 | 97.37 | 34.21 | 0.02066 | 16.38 | 15.61 | 77.24 | 12.93 |
+| ff_hot | 77.83 | 89.67 | 0.3708 | 0.7552 | 83.47 | 15.88 | 96.46 | 29.49 | 0.02772 | 8.817 | 8.54 | 59.13 | 16.88 |
+| tt_cold | 66.71 | 69.11 | 0.2042 | 0.7662 | 83.97 | 15.43 | 96.8 | 33.67 | 0.033 | 12.73 | 12.12 | 66.37 | 15.05 |
+| tt_hot | 80.06 | 69.11 | 0.2625 | 0.7927 | 87.13 | 16.32 | 96.77 | 31.37 | 0.01443 | 13.14 | 12.85 | 65.87 | 15.14 |
+| ss_cold_rbcs | 66.33 | 94.62 | 0.2458 | 0.8578 | 79.63 | 15.61 | 95.1 | 33.7 | 0.02223 | 14.01 | 13.26 | 68.57 | 14.56 |
+| ss_hot_rbcs | 79.65 | 94.62 | 0.2917 | 0.8508 | 83.48 | 16.34 | 95.66 | 31.7 | 0.00416 | 14.58 | 14.36 | 64.17 | 15.57 |
+| ss_hot_rwcs | 82.2 | 55.36 | 0.2583 | 0.8337 | 90.45 | 16.64 | 97.27 | 32.21 | 0.00548 | 17.02 | 16.73 | 73.72 | 13.51 |
+| ff_cold_rbcs | 64.73 | 89.37 | 0.2458 | 0.6967 | 79.05 | 14.93 | 95.69 | 33.02 | 0.04425 | 10.06 | 9.497 | 59.78 | 16.7 |
+| ff_cold_rwcs | 67.1 | 81.56 | 0.2167 | 0.6823 | 86.95 | 15.2 | 97.84 | 33.59 | 0.05205 | 12.01 | 11.46 | 69.8 | 14.3 |
+| ff_cold_rbcs_1v32 | 64.74 | 89.73 | 0.2167 | 0.6937 | 79.2 | 14.9 | 95.78 | 33.03 | 0.0491 | 8.602 | 8.032 | 58.98 | 16.92 |
+| ff_hot_rbcs | 77.88 | 89.37 | 0.3708 | 0.7552 | 83.3 | 15.9 | 96.35 | 29.47 | 0.01198 | 10.43 | 10.05 | 59.81 | 16.71 |
+| ff_hot_rwcs | 80.66 | 81.51 | 0.3708 | 0.7462 | 90.23 | 16.23 | 97.83 | 30.3 | 0.01882 | 12.25 | 11.99 | 70.04 | 14.26 |
+| sf_cold_rbcs | 65.23 | 89.7 | 0.2 | 0.7362 | 79.7 | 15.2 | 95.61 | 33.24 | 0.003924 | 12.4 | 11.98 | 61.51 | 16.24 |
+| sf_cold_rwcs | 67.47 | 66.92 | 0.1833 | 0.7173 | 87.5 | 15.48 | 97.7 | 33.8 | 0.003025 | 14.73 | 14.28 | 71.3 | 14.01 |
+| sf_hot_rbcs | 78.36 | 89.7 | 0.2958 | 0.7762 | 83.89 | 16.14 | 96.39 | 29.25 | 0.0492 | 12.81 | 12.44 | 60.9 | 16.35 |
+| sf_hot_rwcs | 81.04 | 66.92 | 0.2583 | 0.7642 | 90.62 | 16.47 | 97.77 | 30.28 | 0.03793 | 15.02 | 14.82 | 70.98 | 14.08 |
+| fs_cold_rbcs | 65.98 | 93.07 | 0.2083 | 0.8137 | 80.09 | 15.21 | 95.77 | 33.44 | 0.0559 | 11.21 | 10.33 | 61.38 | 16.27 |
+| fs_cold_rwcs | 68.18 | 54.15 | 0.1958 | 0.7947 | 87.88 | 15.46 | 97.85 | 33.96 | 0.04952 | 13.23 | 12.33 | 71.2 | 14.03 |
+| fs_hot_rbcs | 79.16 | 93.07 | 0.275 | 0.8257 | 83.49 | 16.05 | 95.9 | 31.38 | 0.06854 | 11.6 | 11.26 | 60.81 | 16.41 |
+| fs_hot_rwcs | 81.78 | 54.15 | 0.2583 | 0.8113 | 90.45 | 16.36 | 97.47 | 31.86 | 0.05873 | 13.51 | 13.18 | 70.9 | 14.09 |
 
 ## Mismatch samples
 
@@ -117,39 +124,68 @@ and signoff judged none of them.
 
 | corner | runs | failed | worst residual mV | sigma Vref after cal mV | sigma Vref before mV | sigma raw offset mV | least trim half-range mV |
 |---|---|---|---|---|---|---|---|
-| ff_hot | 30 | 0 | 0.09524 | 1.369 | 2.255 | 0.4768 | 3.871 |
-| ss_cold | 30 | 0 | 0.0991 | 1.269 | 2.339 | 0.5167 | 4.037 |
+| ff_hot | 30 | 0 | 0.1339 | 1.468 | 2.839 | 0.5455 | 3.058 |
+| ss_cold | 30 | 0 | 2.043 | 1.846 | 2.835 | 0.5803 | 3.231 |
 
 ## Saturation margins
 
 Vsd less Vdsat at 1.08 V with vddd and the pins tied high at 1.08 V, in mV (`benches/margins.sp`, schematic).
 Every source, cascode and tail must keep 100 mV.
 
-| corner | source A | source B | cascode A | cascode B | tail | vbn copy | 2nd-stage load |
-|---|---|---|---|---|---|---|---|
-| ss_cold | 113 | 114 | 229 | 400 | 175 | 592 | 365 |
-| ff_hot | 135 | 136 | 159 | 405 | 377 | 615 | 201 |
-| tt_cold | 124 | 125 | 248 | 420 | 251 | 623 | 320 |
-| tt_hot | 127 | 128 | 138 | 382 | 301 | 589 | 247 |
-| ss_cold_rbcs | 104 | 105 | 223 | 396 | 156 | 575 | 370 |
-| ss_hot_rbcs | 111 | 112 | 103 | 349 | 199 | 534 | 299 |
-| ss_hot_rwcs | 118 | 119 | 119 | 360 | 227 | 560 | 292 |
-| ff_cold_rbcs | 135 | 135 | 268 | 443 | 329 | 652 | 273 |
-| ff_cold_rwcs | 146 | 147 | 272 | 444 | 348 | 669 | 268 |
-| ff_cold_rbcs_1v32 | 135 | 135 | 268 | 442 | 328 | 652 | 273 |
-| ff_hot_rbcs | 135 | 136 | 160 | 405 | 377 | 615 | 200 |
-| ff_hot_rwcs | 144 | 145 | 173 | 415 | 405 | 641 | 193 |
-| sf_cold_rbcs | 117 | 118 | 266 | 440 | 284 | 595 | 298 |
-| sf_cold_rwcs | 127 | 128 | 272 | 443 | 304 | 612 | 294 |
-| sf_hot_rbcs | 122 | 123 | 152 | 397 | 332 | 557 | 226 |
-| sf_hot_rwcs | 130 | 131 | 166 | 408 | 359 | 583 | 219 |
-| fs_cold_rbcs | 121 | 121 | 224 | 398 | 198 | 632 | 345 |
-| fs_cold_rwcs | 131 | 132 | 229 | 400 | 217 | 649 | 341 |
-| fs_hot_rbcs | 123 | 125 | 110 | 356 | 242 | 593 | 274 |
-| fs_hot_rwcs | 131 | 132 | 125 | 367 | 271 | 619 | 267 |
+| corner | source A | source B | cascode A | cascode B | tail | vbn copy | 2nd stage | 2nd-stage cascode |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 136 | 137 | 206 | 376 | 163 | 592 | 246 | 73 |
+| ff_hot | 129 | 130 | 166 | 412 | 360 | 615 | 57 | 231 |
+| tt_cold | 127 | 128 | 245 | 417 | 239 | 623 | 214 | 142 |
+| tt_hot | 146 | 147 | 120 | 363 | 284 | 589 | 94 | 157 |
+| ss_cold_rbcs | 100 | 101 | 227 | 400 | 143 | 575 | 243 | 53 |
+| ss_hot_rbcs | 117 | 118 | 97 | 343 | 181 | 534 | 120 | 60 |
+| ss_hot_rwcs | 157 | 158 | 80 | 322 | 210 | 561 | 127 | 89 |
+| ff_cold_rbcs | 113 | 113 | 290 | 464 | 316 | 652 | 178 | 217 |
+| ff_cold_rwcs | 152 | 153 | 265 | 437 | 336 | 669 | 181 | 237 |
+| ff_cold_rbcs_1v32 | 113 | 113 | 290 | 464 | 316 | 652 | 178 | 217 |
+| ff_hot_rbcs | 129 | 130 | 166 | 412 | 360 | 615 | 57 | 231 |
+| ff_hot_rwcs | 172 | 173 | 145 | 387 | 389 | 641 | 63 | 259 |
+| sf_cold_rbcs | 106 | 107 | 277 | 451 | 272 | 595 | 154 | 214 |
+| sf_cold_rwcs | 145 | 145 | 254 | 425 | 292 | 612 | 157 | 234 |
+| sf_hot_rbcs | 123 | 124 | 151 | 397 | 314 | 557 | 32 | 226 |
+| sf_hot_rwcs | 165 | 166 | 132 | 373 | 343 | 583 | 39 | 254 |
+| fs_cold_rbcs | 106 | 107 | 239 | 413 | 186 | 632 | 269 | 52 |
+| fs_cold_rwcs | 144 | 144 | 217 | 387 | 206 | 649 | 272 | 72 |
+| fs_hot_rbcs | 122 | 124 | 111 | 357 | 225 | 593 | 147 | 61 |
+| fs_hot_rwcs | 164 | 165 | 92 | 334 | 254 | 619 | 154 | 90 |
 
-The least is 102.9 mV, the cascode A at ss_hot_rbcs.
+The least is 32.0 mV, the 2nd stage at sf_hot_rbcs.
 
 ## Misses
 
-None: every row is met at every corner, and every margin is 100 mV or more.
+- offset_residual: 1 of 60 runs gave no value: at ss_cold sample 15, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 22 more; see build/signoff/ortab_crossings/spec/cal/ss_cold_sample_15/run.log
+- vref_sigma_cal: 1 of 60 runs gave no value: at ss_cold sample 15, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 22 more; see build/signoff/ortab_crossings/spec/cal/ss_cold_sample_15/run.log
+- vref_sigma_raw: 1 of 60 runs gave no value: at ss_cold sample 15, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 22 more; see build/signoff/ortab_crossings/spec/cal/ss_cold_sample_15/run.log
+- offset_raw_sigma: 1 of 60 runs gave no value: at ss_cold sample 15, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 22 more; see build/signoff/ortab_crossings/spec/cal/ss_cold_sample_15/run.log
+- trim_half_range: 1 of 60 runs gave no value: at ss_cold sample 15, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 22 more; see build/signoff/ortab_crossings/spec/cal/ss_cold_sample_15/run.log
+- op_drift_cal_samples: 1 of 60 runs gave no value: at ss_cold sample 15, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 22 more; see build/signoff/ortab_crossings/spec/cal/ss_cold_sample_15/run.log
+- noise_80 at tt_hot: 80.06 uVrms, at most 80
+- noise_80 at ss_hot_rwcs: 82.2 uVrms, at most 80
+- noise_80 at ff_hot_rwcs: 80.66 uVrms, at most 80
+- noise_80 at sf_hot_rwcs: 81.04 uVrms, at most 80
+- noise_80 at fs_hot_rwcs: 81.78 uVrms, at most 80
+- margin of the 2nd-stage cascode at ss_cold: 72.7 mV, at least 100
+- margin of the 2nd stage at ff_hot: 56.8 mV, at least 100
+- margin of the 2nd stage at tt_hot: 94.4 mV, at least 100
+- margin of the source A at ss_cold_rbcs: 99.9 mV, at least 100
+- margin of the 2nd-stage cascode at ss_cold_rbcs: 52.8 mV, at least 100
+- margin of the cascode A at ss_hot_rbcs: 97.4 mV, at least 100
+- margin of the 2nd-stage cascode at ss_hot_rbcs: 60.4 mV, at least 100
+- margin of the cascode A at ss_hot_rwcs: 79.9 mV, at least 100
+- margin of the 2nd-stage cascode at ss_hot_rwcs: 89.2 mV, at least 100
+- margin of the 2nd stage at ff_hot_rbcs: 56.8 mV, at least 100
+- margin of the 2nd stage at ff_hot_rwcs: 63.1 mV, at least 100
+- margin of the 2nd stage at sf_hot_rbcs: 32.0 mV, at least 100
+- margin of the 2nd stage at sf_hot_rwcs: 38.7 mV, at least 100
+- margin of the 2nd-stage cascode at fs_cold_rbcs: 51.8 mV, at least 100
+- margin of the 2nd-stage cascode at fs_cold_rwcs: 71.6 mV, at least 100
+- margin of the 2nd-stage cascode at fs_hot_rbcs: 61.1 mV, at least 100
+- margin of the cascode A at fs_hot_rwcs: 92.1 mV, at least 100
+- margin of the 2nd-stage cascode at fs_hot_rwcs: 89.8 mV, at least 100
+- trim_range_sigmas: this run measured no figure spec.trim_half_range; it has spec.dc_gain, spec.gain_margin, spec.gain_margin_12, spec.headroom, spec.line, spec.load_max, spec.noise, spec.noise_80, spec.offset_residual_nominal, spec.op_drift_cal, spec.op_drift_line, spec.op_drift_noise, spec.op_drift_psrr, spec.op_drift_stab, spec.op_drift_tc, spec.op_drift_zout, spec.phase_margin, spec.phase_margin_60, spec.phase_margin_cal, spec.phase_margin_cal_60, spec.psrr_100k, spec.psrr_1k, spec.startup, spec.startup_end, spec.tc, spec.wake, spec.wake_end, spec.zout

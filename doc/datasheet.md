@@ -169,9 +169,9 @@ The noise is from `.noise` on the calibrated operating point: ngspice has no per
 analysis and its devices are silent in a transient, so the clocked part (which is stopped after
 `ready`) adds nothing here. At the slow, hot crossing (ss, 85 C, slow passives, 1.08 V), which CI
 does not run, the core before its supply rejection was mended gave 83.8 uVrms (`make crossings` on
-commit 9d98d59, doc/crossings.md; design review V4). `make crossings` has not run on the mended
-core, whose noise at CI's corners fell by 1.9 to 2.0 uVrms, so that page's figures are the earlier
-core's (`signoff/pending`).
+commit 9d98d59, doc/crossings.md; design review V4). On the mended core (`make crossings`
+on commit c827b87) the worst is 82.2 uVrms at that crossing, over the design's 80 at five hot
+crossings and within the specification's 100 everywhere (`signoff/pending`).
 
 ## Output
 
@@ -254,6 +254,7 @@ so it holds no DNL of the trim DAC, and in CAL it leaves out the keeper's own of
   circuit, on the same supply, raises no flag; at 0.4 V and ff_hot Vref fell 9.5 % with `ready`
   high (design review P3). Hold `rst_n` low through such an event, from a supply monitor of your
   own.
-- `make crossings` has not run on the mended core; doc/crossings.md holds the earlier core's
-  figures.
+- At the crossings (doc/crossings.md, commit c827b87) noise exceeds the design's own 80 uVrms at
+  five hot crossings (82.2 at worst), the second stage sits under 100 mV over Vdsat at 1.08 V at 17
+  crossings (32 mV at least), and one cal sample at ss_cold lost its operating point.
 - The open items of `signoff/pending` are listed there with their reasons.
