@@ -23,8 +23,8 @@ STOP = 170e-6
 # On the nominal die the run goes on: vdd and vddd step by 0.12 V toward the middle of their range
 # and back, 1 us edges and 12 us holds; then sag to 0.7 V for 20 us, where the core keeps its
 # reference within a few per cent, and 6 us later fall to 0 V for 5 us, where it loses it and the
-# logic's reset pin, through its buffer on vddd, clears the logic. The logic takes up to 122 us from the return of the supplies to
-# its re-rise of ready, which END leaves room for.
+# logic's reset pin, through its buffer on vddd, clears the logic. The logic takes up to 122 us
+# from the return of the supplies to its re-rise of ready, which END leaves room for.
 STEP = 0.12
 STEP_START = 172e-6
 EDGE = 1e-6
