@@ -255,6 +255,6 @@ so it holds no DNL of the trim DAC, and in CAL it leaves out the keeper's own of
   high (design review P3). Hold `rst_n` low through such an event, from a supply monitor of your
   own.
 - At the crossings (doc/crossings.md, commit c827b87) noise exceeds the design's own 80 uVrms at
-  five hot crossings (82.2 at worst), the second stage sits under 100 mV over Vdsat at 1.08 V at 17
-  crossings (32 mV at least), and one cal sample at ss_cold lost its operating point.
+  five hot crossings (82.2 at worst), the second stage, cascode A and source A sit under 100 mV over Vdsat at 1.08 V at 17
+  device-crossings (32 mV at least), and one cal sample at ss_cold lost its operating point.
 - The open items of `signoff/pending` are listed there with their reasons.
