@@ -157,16 +157,20 @@ def number(value):
     return f"{value:.4g}"
 
 
-def read_samples(corners):
-    """{corner: {sample: figures or None}} from the cal runs with mismatch."""
+def read_samples(corners, run=RUN):
+    """{corner: {sample: figures or None}} from the cal runs with mismatch. A run is None when its log
+    lacks a figure or holds an ngspice error: after a failed analysis a control block goes on printing
+    from the last analysis that converged, so its figures are not counted."""
     found = {}
     wanted = ("offset_residual_mv", "vref_cal_mv", "vref_raw_mv", "offset_raw_mv", "trim_half_range_mv")
     for corner in corners:
-        for folder in sorted((RUN / "spec/cal").glob(f"{corner}_sample_*")):
+        for folder in sorted((run / "spec/cal").glob(f"{corner}_sample_*")):
             sample = int(folder.name.rsplit("_", 1)[1])
             log = folder / "run.log"
-            figures = {name: float(value) for name, value in PRINTED.findall(log.read_text())} if log.is_file() else {}
-            found.setdefault(corner, {})[sample] = figures if all(name in figures for name in wanted) else None
+            text = log.read_text(errors="replace") if log.is_file() else ""
+            figures = {name: float(value) for name, value in PRINTED.findall(text)}
+            good = bool(text) and not VOIDED.search(text) and all(name in figures for name in wanted)
+            found.setdefault(corner, {})[sample] = figures if good else None
     return found
 
 
@@ -283,7 +287,7 @@ def page(config, report, values, figures, margins, samples, faults, kept, minute
         cells = [max(run["offset_residual_mv"] for run in good), statistics.stdev(run["vref_cal_mv"] for run in good),
                  statistics.stdev(run["vref_raw_mv"] for run in good), statistics.stdev(run["offset_raw_mv"] for run in good),
                  min(run["trim_half_range_mv"] for run in good)]
-        failed = f"{len(bad)} (samples {', '.join(map(str, bad))})" if bad else "0"
+        failed = f"{len(bad)} (sample{'s' if len(bad) > 1 else ''} {', '.join(map(str, bad))})" if bad else "0"
         lines.append(f"| {corner} | {len(runs)} | {failed} | " + " | ".join(number(cell) for cell in cells) + " |")
         misses += [f"cal at {corner} sample {sample}: the run failed ({fault})" for sample, fault in
                    ((sample, faults.get((corner, sample), "no value")) for sample in bad)]
@@ -319,13 +323,13 @@ def page(config, report, values, figures, margins, samples, faults, kept, minute
     return "\n".join(lines) + "\n", misses
 
 
-def failed_runs(samples):
+def failed_runs(samples, run=RUN):
     """{(corner, sample): ngspice's first error line} for the runs that gave no value."""
     faults = {}
     for corner, runs in samples.items():
-        for sample, run in runs.items():
-            if run is None:
-                log = RUN / f"spec/cal/{corner}_sample_{sample}/run.log"
+        for sample, figures in runs.items():
+            if figures is None:
+                log = run / f"spec/cal/{corner}_sample_{sample}/run.log"
                 errors = re.findall(r"^Error: (.*)$", log.read_text(), re.M) if log.is_file() else ["no log"]
                 faults[(corner, sample)] = errors[0] if errors else "no value printed"
     return faults

@@ -4,7 +4,7 @@ ORTAB design review
 The plan was reviewed before any design work (R1 to R12), and a second reading of the plan and
 the specification added S1 and S2. A review of the first cut, with the nominal die run at
 crossings of the ranges, added V1 to V6. L1 to L3 record the calibration logic's own checks of
-R2 and R9 and its planted fault, M1 to M3 the model's, and G1 and G2 the drawn core's. H0 to H2
+R2 and R9 and its planted fault, M1 to M3 the model's, and G1 and G2 the drawn core's. H0 to H3
 record what kept CI from landing on a small or busy machine and the crossings that gave no figure.
 P1 to P3 record the supply rejection and the behaviour of ``ready`` when the reference is lost,
 which benches that the project did not have yet found weak; the drawn core's rows, called P1 and
@@ -461,6 +461,12 @@ the README. Rows still open are on the pending list, ``signoff/pending``.
        ``wake`` and ``startup`` runs used that commit's finer time steps; the coarser steps of H1
        were run at CI's three corners only.
        ``tests/test_crossings_report.py``; ``core_share_pct`` in ``tests/test_measure.py``.
+   * - H3
+     - The crossings page counted cal sample 15 at ss_cold, whose replay lost its operating point,
+       as converged: residual 2.043 mV.
+     - minor
+     - ``crossings/report.py`` counts a sample whose log holds an ngspice error as failed.
+     - ``tests/test_crossings_report.py``.
    * - P1
      - Supply rejection: on the drawn core of commit 8d952e8 (``psrr``, a ripple on vdd, vddd and the
        pins tied high, calibrated die, 10 pF) Vref rejected vdd by 44.7 dB at 1 kHz and 6.7 dB at

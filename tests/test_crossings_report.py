@@ -82,3 +82,25 @@ def test_missing_values_fail(tmp_path):
 def test_log_without_the_figure_gives_none(tmp_path):
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\nother_figure = 1.0\n")
     assert report.read_log(tmp_path, "vn_out_uv") == (None, "the run printed no vn_out_uv")
+
+
+def test_sample_that_prints_every_figure_and_then_an_error_counts_as_failed(config):
+    print("sample 2 prints all five figures after a failed operating point; samples 1 and 3 converged")
+    samples = report.read_samples(["a_cold"], CASES)
+    assert samples["a_cold"][2] is None
+    assert samples["a_cold"][1]["offset_residual_mv"] == 0.05
+    assert samples["a_cold"][3]["vref_cal_mv"] == 402.0
+    faults = report.failed_runs(samples, CASES)
+    assert faults == {("a_cold", 2): "Transient op failed, timestep too small"}
+    text, misses = report.page(config, {"verdict": "FAIL"}, {}, {}, {}, samples, faults, [], "1 minute")
+    print([line for line in text.splitlines() if line.startswith("| a_cold | 3 |")])
+    # worst residual 0.08 of samples 1 and 3 (not sample 2's 2.0); sigma of 400 and 402 mV is 1.414
+    assert "| a_cold | 3 | 1 (sample 2) | 0.08 | 1.414 |" in text
+    assert "cal at a_cold sample 2: the run failed (Transient op failed, timestep too small)" in misses
+
+
+def test_sample_without_a_log_counts_as_failed(tmp_path):
+    (tmp_path / "spec/cal/a_cold_sample_4").mkdir(parents=True)
+    samples = report.read_samples(["a_cold"], tmp_path)
+    assert samples == {"a_cold": {4: None}}
+    assert report.failed_runs(samples, tmp_path) == {("a_cold", 4): "no log"}

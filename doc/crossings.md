@@ -125,7 +125,11 @@ and signoff judged none of them.
 | corner | runs | failed | worst residual mV | sigma Vref after cal mV | sigma Vref before mV | sigma raw offset mV | least trim half-range mV |
 |---|---|---|---|---|---|---|---|
 | ff_hot | 30 | 0 | 0.1339 | 1.468 | 2.839 | 0.5455 | 3.058 |
-| ss_cold | 30 | 0 | 2.043 | 1.846 | 2.835 | 0.5803 | 3.231 |
+| ss_cold | 30 | 1 (sample 15) | | | 2.835 | 0.5803 | 3.231 |
+
+Sample 15's replay at ss_cold lost its operating point during the search, so the residual and calibrated Vref
+that it printed are not counted and those two cells are left empty; the row's other three cells hold the
+figures that all 30 runs printed, sample 15's among them.
 
 ## Saturation margins
 
