@@ -73,8 +73,11 @@ def run(setting, name, text, progress=None):
     command = ["ngspice", "-b", path.name]
     if shutil.which("stdbuf"):
         command = ["stdbuf", "-oL", *command]
-    process = subprocess.Popen(command, cwd=setting.folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, errors="replace")
+    # ngspice's trace (whole's progress) homes the cursor and clears the screen at each point, and
+    # crashes where TERM names no terminal that can (unset, dumb or unknown). vt100 can, and its
+    # terminfo entry comes with ncurses-base, which .ci/run installs.
+    process = subprocess.Popen(command, cwd=setting.folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True, errors="replace", env={**os.environ, "TERM": "vt100"})
     lines = []
     for line in process.stdout:
         if progress is None or not progress(line, process.pid):

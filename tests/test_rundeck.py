@@ -220,3 +220,20 @@ def test_run_fails_on_an_exit_code_or_a_missing_analysis(tmp_path, monkeypatch):
     (tmp_path / "bin/ngspice").write_text("#!/bin/sh\necho half a log\n")
     with pytest.raises(MeasureError, match="no analysis"):
         rundeck.run(setting, "fake", "title\n.end\n")
+
+
+def test_traced_deck_runs_without_a_terminal_type(tmp_path, monkeypatch):
+    # ngspice's trace crashed (exit 139) with TERM unset before run() gave it one
+    monkeypatch.delenv("TERM", raising=False)
+    setting = rundeck.Setting({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                               "SIGNOFF_VDD": "1.2"})
+    traced = []
+
+    def progress(line, pid):
+        traced.append(line)
+        return "Execution trace" in line
+
+    output = rundeck.run(setting, "trace_rc", (ROOT / "tests/cases/trace_rc.sp").read_text(), progress=progress)
+    assert any("Execution trace" in line for line in traced)
+    # RC of 1 us driven by a 1 V ramp over 1 us, then held for 2 us: 1 - (e - 1) e^-3 = 0.9145 V
+    assert rundeck.printed(output, "b_end")[0] == pytest.approx(0.9145, abs=0.002)

@@ -391,3 +391,13 @@ The compensation capacitor at 84u by 84u (7056 um2) broke the kit's largest MIM 
 um2 (MIM.g), the only DRC item that failed. Two plates in parallel can't keep one square's
 perimeter, which netgen compares, so the schematic holds two 84u by 42u MIMs and the layout
 draws them stacked.
+
+## ngspice's trace without a terminal type
+
+ngspice 45 exits on a segmentation fault (139) at the first point of a `trace`, which `whole`
+uses for its progress lines, where TERM is unset, dumb or an unknown name; with xterm, vt100 or
+ansi the same RC deck (tests/cases/trace_rc.sp) runs. Its trace homes the cursor and clears the
+screen at each point. CI on commit 18891a8 ran with TERM=xterm and did not meet it. `benches/rundeck.py`
+gives every ngspice run TERM=vt100, whose terminfo entry comes with ncurses-base, and `.ci/run`
+unsets TERM so that CI runs as a batch machine does; `tests/test_rundeck.py` runs the traced
+deck with TERM unset.
